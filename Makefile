@@ -3,9 +3,14 @@
 IVERILOG = iverilog -g2012
 BUILD = build
 
-.PHONY: engine test test-engine test-python
+.PHONY: all engine netlists test test-engine test-python
+
+all: engine netlists
 
 engine: $(BUILD)/engine/sar_engine.vvp
+
+netlists:
+	python3 circuits/gen_cdac.py
 
 $(BUILD)/engine/sar_engine.vvp: rtl/sar_engine.sv
 	mkdir -p $(dir $@)

@@ -56,7 +56,10 @@ class Trace:
 
     def edges(self, name, threshold, rising=True):
         """Times at which a signal crosses the threshold, interpolated between rows."""
-        values = self[name]
+        return self.edges_of(self[name], threshold, rising)
+
+    def edges_of(self, values, threshold, rising=True):
+        """Times at which a sampled array crosses the threshold, interpolated between rows."""
         above = values > threshold
         index = np.nonzero(above[1:] & ~above[:-1] if rising else above[:-1] & ~above[1:])[0]
         before, after = values[index], values[index + 1]
