@@ -1,0 +1,95 @@
+"""Comparator trip points of the trim bench"""
+
+import importlib.util
+import os
+import sys
+
+TRACE_FILE = "trim_trace.txt"
+
+# Load by path because the standard library has a module named trace too
+_spec = importlib.util.spec_from_file_location("pipsar_trace", os.path.join(os.path.dirname(os.path.abspath(__file__)), "trace.py"))
+trace = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(trace)
+
+
+def trip(decisions, rising):
+    """Input midway between the last decision of the old sign and the first of the new one after it."""
+    old, new = (False, True) if rising else (True, False)
+    flips = sum(1 for one, two in zip(decisions, decisions[1:]) if one[1] != two[1])
+    last_old = max((index for index, (_, kept) in enumerate(decisions) if kept == old), default=None)
+    if last_old is None or last_old == len(decisions) - 1:
+        raise trace.TraceError(f"no {'rising' if rising else 'falling'} trip within the ramp "
+                               f"({len(decisions)} decisions, all {'kept' if new else 'dropped'} or all {'dropped' if new else 'kept'})")
+    first_new = decisions[last_old + 1]
+    if first_new[1] != new:
+        raise trace.TraceError("decision sequence is garbled")
+    return (decisions[last_old][0] + first_new[0]) / 2, flips
+
+
+def measure(path, vdd):
+    data = trace.Trace(path)
+    threshold = vdd / 2
+    print(f"trim_post: reading {path} at vdd {vdd:g} V")
+
+    # Read the code the search found
+    enables = data.edges("en", threshold)
+    if not len(enables):
+        raise trace.TraceError("en never rises")
+    ends = [time for time in data.edges("cal_done", threshold) if time > enables[0]]
+    if not ends:
+        raise trace.TraceError("calibration never ends (cal_done never rises after en)")
+    code = data.word("t", 7, ends[0] + 50e-9, threshold)
+    print(f"trim_post: cal_done at {ends[0] * 1e6:.4f} us, trim code {code}")
+    frees = data.edges("free", 0.5)
+    if not len(frees) or frees[0] < ends[0]:
+        raise trace.TraceError("the strobe train took over before calibration ended")
+
+    # Sort each decision by ramp phase
+    valid = data["cmp_p"] + data["cmp_n"]
+    slope = data["ramp"]
+    phases = {"up": [], "down": [], "before": []}
+    for when in data.edges_of(valid, threshold):
+        if when <= frees[0] or when + 2e-9 > data.time[-1]:
+            continue
+        kept = data.at("cmp_p", when + 2e-9) > threshold
+        step = data.at("ramp", min(when + 10e-9, data.time[-1])) - data.at("ramp", max(when - 10e-9, data.time[0]))
+        if step == 0:
+            continue
+        forced = data.at("force", when) > 0.5
+        phase = "before" if forced else ("up" if step > 0 else "down")
+        if forced and step < 0:
+            continue
+        phases[phase].append((data.at("vinp", when) - data.at("vinn", when), kept))
+    for phase, decisions in phases.items():
+        print(f"trim_post: {len(decisions)} decisions on the {phase} ramp")
+
+    up, flips_up = trip(phases["up"], rising=True)
+    down, flips_down = trip(phases["down"], rising=False)
+    before, flips_before = trip(phases["before"], rising=True)
+    print(f"trim_post: trip rising {up * 1e3:+.4f} mV ({flips_up} flips), falling {down * 1e3:+.4f} mV ({flips_down} flips), "
+          f"at code 64 {before * 1e3:+.4f} mV ({flips_before} flips)")
+    return code, before * 1e3, abs(up + down) / 2 * 1e3, (up - down) * 1e3
+
+
+def main(arguments):
+    try:
+        vdd = trace.vdd_from_environment()
+        if arguments:
+            path = arguments[0]
+        elif os.environ.get("SIGNOFF_DIR"):
+            path = os.path.join(os.environ["SIGNOFF_DIR"], TRACE_FILE)
+        else:
+            raise trace.TraceError("SIGNOFF_DIR is not set and no trace was named")
+        code, offset, residual, hysteresis = measure(path, vdd)
+    except trace.TraceError as error:
+        print(f"trim_post: {error}", file=sys.stderr)
+        return 1
+    print(f"trim_code = {code}")
+    print(f"offset_mv = {offset:.4f}")
+    print(f"residual_mv = {residual:.4f}")
+    print(f"hysteresis_mv = {hysteresis:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

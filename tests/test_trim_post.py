@@ -1,0 +1,121 @@
+"""trim bench measurement"""
+
+import os
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "benches" / "trim_post.py"
+CASES = ROOT / "tests" / "cases"
+
+VDD = 1.2
+RAMP = [(0, 0), (5e-6, 0), (5.001e-6, -2e-3), (8e-6, 2e-3), (11e-6, -2e-3), (11.2e-6, -20e-3), (14.2e-6, 20e-3)]
+FREE = 5e-6
+FORCE = 11e-6
+
+
+def ramp_at(time):
+    return np.interp(time, [point[0] for point in RAMP], [point[1] for point in RAMP])
+
+
+def write_trace(path, code=70, trip=0.3e-3, hysteresis=0.1e-3, offset=-7e-3, calibrated=4e-6, spacing=120e-9, free=FREE):
+    """Decisions of a comparator with known trip points every spacing seconds."""
+    times = list(np.arange(0, 14.2e-6, 1e-9))
+    rows = []
+    valid_at = np.arange(1e-6, 14.15e-6, spacing)
+    decisions = {}
+    for when in valid_at:
+        rising = ramp_at(when + 1e-8) > ramp_at(when - 1e-8)
+        forced = when > FORCE
+        level = offset if forced else trip + (hysteresis / 2 if rising else -hysteresis / 2)
+        decisions[round(when * 1e9)] = ramp_at(when) > level
+    for time in times:
+        nanosecond = round(time * 1e9)
+        start = max((key for key in decisions if key <= nanosecond), default=None)
+        high = start is not None and nanosecond - start < 20
+        kept = high and decisions[start]
+        dropped = high and not decisions[start]
+        value = ramp_at(time)
+        row = [time, VDD if time > 0.5e-6 else 0, VDD if calibrated and time > calibrated else 0,
+               1.0 if time > free else 0.0, 1.0 if time > FORCE else 0.0, value, VDD * kept, VDD * dropped, 0.4 + value / 2, 0.4 - value / 2]
+        row += [VDD * (code >> bit & 1) for bit in range(7)]
+        rows.append(row)
+    names = ["time", "v(en)", "v(cal_done)", "v(free)", "v(force)", "v(ramp)", "v(cmp_p)", "v(cmp_n)", "v(vinp)", "v(vinn)"]
+    names += [f"v(t{bit})" for bit in range(7)]
+    with open(path, "w") as handle:
+        handle.write("".join(f" {name:<17}" for name in names) + "\n")
+        for row in rows:
+            handle.write("".join(f" {value: .10e}" for value in row) + "\n")
+    return path
+
+
+def run(path, vdd=VDD):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    if vdd is not None:
+        environment["SIGNOFF_VDD"] = str(vdd)
+    done = subprocess.run([sys.executable, str(SCRIPT), str(path)], capture_output=True, text=True, env=environment, cwd=ROOT)
+    figures = {}
+    for line in done.stdout.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            figures[name] = float(value)
+    return done.returncode, figures, done.stdout + done.stderr
+
+
+@pytest.fixture(scope="module")
+def known(tmp_path_factory):
+    return run(write_trace(tmp_path_factory.mktemp("trim") / "trace.txt"))
+
+
+def test_known_trip_points(known):
+    status, figures, output = known
+    assert status == 0, output
+    assert figures["trim_code"] == 70
+    assert figures["residual_mv"] == pytest.approx(0.3, abs=0.09)
+    assert figures["hysteresis_mv"] == pytest.approx(0.1, abs=0.17)
+    assert figures["offset_mv"] == pytest.approx(-7.0, abs=0.9)
+
+
+def test_negative_residual_is_a_magnitude_and_signs_hold(tmp_path):
+    status, figures, output = run(write_trace(tmp_path / "trace.txt", code=57, trip=-0.5e-3, hysteresis=0.4e-3, offset=9e-3))
+    assert status == 0, output
+    assert figures["trim_code"] == 57
+    assert figures["residual_mv"] == pytest.approx(0.5, abs=0.09)
+    assert figures["hysteresis_mv"] == pytest.approx(0.4, abs=0.17)
+    assert figures["offset_mv"] == pytest.approx(9.0, abs=0.9)
+
+
+def test_trip_outside_the_ramp_fails(tmp_path):
+    status, figures, output = run(write_trace(tmp_path / "trace.txt", trip=3e-3))
+    assert status != 0
+    assert not figures
+    assert "no rising trip" in output
+
+
+def test_calibration_that_never_ends_fails(tmp_path):
+    status, figures, output = run(write_trace(tmp_path / "trace.txt", calibrated=None))
+    assert status != 0
+    assert "calibration never ends" in output
+
+
+def test_missing_file_fails(tmp_path):
+    status, figures, _ = run(tmp_path / "absent.txt")
+    assert status != 0
+    assert not figures
+
+
+def test_garbled_file_fails():
+    status, figures, _ = run(CASES / "adc_trace_garbled.txt")
+    assert status != 0
+    assert not figures
+
+
+def test_strobe_before_calibration_fails(tmp_path):
+    status, figures, output = run(write_trace(tmp_path / "trace.txt", calibrated=6e-6))
+    assert status != 0
+    assert not figures
+    assert "before calibration ended" in output
