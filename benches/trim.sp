@@ -21,10 +21,9 @@ bgo go_f 0 v = v(free) > 0.5 ? v(strobe) : v(go)
 
 * input: both sides at vcm through the top-plate switches during the search,
 * then slow ramps of the difference, at the found code and then at code 64
-vvcm vcm 0 0.4
-vramp ramp 0 pwl(0 0 5u 0 5.001u -2m 8u 2m 11u -2m 11.2u -20m 14.2u 20m)
-binp inp_source 0 v = v(vcm) + v(ramp)/2
-binn inn_source 0 v = v(vcm) - v(ramp)/2
+vramp ramp 0 pwl(0u 0m 5u 0m 5.001u -2m 8u 2m 11u -2m 11.2u -20m 14.2u 20m)
+vinp inp_source 0 pwl(0u 0.4 5u 0.4 5.001u 0.399 8u 0.401 11u 0.399 11.2u 0.39 14.2u 0.41)
+vinn inn_source 0 pwl(0u 0.4 5u 0.4 5.001u 0.401 8u 0.399 11u 0.401 11.2u 0.41 14.2u 0.39)
 xswp vinp vdda inp_source 0 sg13_hv_nmos w=10u l=0.45u ng=3
 xswn vinn vdda inn_source 0 sg13_hv_nmos w=10u l=0.45u ng=3
 xcdp vinp 0 cap_cmim w=65u l=65u
