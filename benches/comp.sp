@@ -1,0 +1,159 @@
+* pipsar comparator core: delay, null outputs and npn13G2 Vce
+
+* supply with a 20 mV dip during the 50 uV decision
+vsup vdda 0 pwl(0 {vdda} 565n {vdda} 567n {vdda-0.02} 585n {vdda-0.02} 587n {vdda})
+
+* control inputs through 1 kohm with 100 ps edges
+ven en0 0 dc {vdda} pwl(0 0 10n 0 10.1n {vdda}
++ 100n {vdda} 100.1n 0 105n 0 105.1n {vdda}
++ 200n {vdda} 200.1n 0 205n 0 205.1n {vdda}
++ 300n {vdda} 300.1n 0 305n 0 305.1n {vdda}
++ 400n {vdda} 400.1n 0 405n 0 405.1n {vdda}
++ 500n {vdda} 500.1n 0 505n 0 505.1n {vdda}
++ 600n {vdda} 600.1n 0 605n 0 605.1n {vdda})
+vpd pd0 0 dc 0 pwl(0 0 700n 0 700.1n {vdda} 800n {vdda} 800.1n 0)
+ren en0 en 1k
+rpd pd0 pd 1k
+vt0 t0s 0 0
+vt6 t6s 0 {vdda}
+rt0 t0s t0 1k
+rt1 t0s t1 1k
+rt2 t0s t2 1k
+rt3 t0s t3 1k
+rt4 t0s t4 1k
+rt5 t0s t5 1k
+rt6 t6s t6 1k
+
+* differential input about 0.4 V through 100 ohm
+* dif is the step plus, where sel is 1, the trip point found by the DC sweep.
+vstep step 0 dc 0 pwl(0 0.4 100n 0.4 100.1n -0.8m 200n -0.8m 200.1n -0.4
++ 300n -0.4 300.1n 0.8m 400n 0.8m 400.1n 0 500n 0 500.1n 50u 600n 50u 600.1n 0.4)
+vsel sel 0 dc 1 pwl(0 1 400n 1 400.1n 0 600n 0 600.1n 1)
+.param tripv=0
+vtrip trip 0 dc {tripv}
+bp inp 0 v = 0.4 + (v(step) + v(trip) * v(sel)) / 2
+bn inn 0 v = 0.4 - (v(step) + v(trip) * v(sel)) / 2
+rinp inp vinp 100
+rinn inn vinn 100
+
+xcore vinp vinn outp outn en pd ok t0 t1 t2 t3 t4 t5 t6 vdda 0 core
+
+* next-stage loads
+xlp outp 0 cap_cmim w=1.75u l=1.75u
+xln outn 0 cap_cmim w=1.75u l=1.75u
+xlo ok 0 cap_cmim w=1.75u l=1.75u
+
+.control
+set num_threads=1
+
+* find the trip point at code 64
+save v(xcore.xcmp.thp) v(xcore.xcmp.thn)
+dc vtrip -5m 5m 0.02m
+let dth = v(xcore.xcmp.thp) - v(xcore.xcmp.thn)
+meas dc trip when dth=0
+let trip_mv = trip * 1000
+print trip_mv
+alterparam tripv = $&trip
+reset
+
+* transient
+save v(outp) v(outn) v(vdda) v(xcore.xcmp.thp) v(xcore.xcmp.thn) v(xcore.xcmp.rdy)
++ v(xcore.lata) v(xcore.latb) v(xcore.xcmp.cxa) v(xcore.xcmp.cxb)
++ v(xcore.xcmp.cpa) v(xcore.xcmp.cpb) v(xcore.xcmp.cua) v(xcore.xcmp.cub)
++ v(xcore.xbias.cs2)
++ v(xcore.xcmp.xda1.e) v(xcore.xcmp.xda2.e) v(xcore.xcmp.xda3.e) v(xcore.xcmp.xda4.e)
++ v(xcore.xcmp.xdb1.e) v(xcore.xcmp.xdb2.e) v(xcore.xcmp.xdb3.e) v(xcore.xcmp.xdb4.e)
++ v(xcore.xcmp.xxa1.e) v(xcore.xcmp.xxa2.e) v(xcore.xcmp.xxa3.e)
++ v(xcore.xcmp.xxb1.e) v(xcore.xcmp.xxb2.e) v(xcore.xcmp.xxb3.e)
++ v(xcore.xcmp.xpa1.e) v(xcore.xcmp.xpa2.e) v(xcore.xcmp.xpb1.e) v(xcore.xcmp.xpb2.e)
++ v(xcore.xcmp.xua.e) v(xcore.xcmp.xub.e)
+tran 0.25n 1300n
+let dth = v(xcore.xcmp.thp) - v(xcore.xcmp.thn)
+
+* delay from each small-overdrive step to the third-stage crossing
+meas tran tdn when dth=0 fall=1 from=100n to=200n
+meas tran tup when dth=0 rise=1 from=300n to=400n
+let delay_dn_ns = (tdn - 100n) * 1e9
+let delay_up_ns = (tup - 300n) * 1e9
+let delay_ns = max(delay_dn_ns, delay_up_ns)
+print delay_dn_ns delay_up_ns delay_ns
+
+* outputs while en is high and the enable delay runs
+meas tran tr1 when v(xcore.xcmp.rdy)=1.5 rise=1 from=10n
+meas tran tr2 when v(xcore.xcmp.rdy)=1.5 rise=1 from=105n
+meas tran tr3 when v(xcore.xcmp.rdy)=1.5 rise=1 from=205n
+meas tran tr4 when v(xcore.xcmp.rdy)=1.5 rise=1 from=305n
+meas tran tr5 when v(xcore.xcmp.rdy)=1.5 rise=1 from=405n
+meas tran tr6 when v(xcore.xcmp.rdy)=1.5 rise=1 from=505n
+meas tran tr7 when v(xcore.xcmp.rdy)=1.5 rise=1 from=605n
+meas tran tr8 when v(xcore.xcmp.rdy)=1.5 rise=1 from=700n
+let enable_ns = (tr2 - 105.05n) * 1e9
+let powerup_ns = (tr8 - 800.05n) * 1e9
+print enable_ns powerup_ns
+let outmax = max(v(outp), v(outn))
+meas tran l1 max outmax from=10.1n to=tr1
+meas tran l2 max outmax from=105.1n to=tr2
+meas tran l3 max outmax from=205.1n to=tr3
+meas tran l4 max outmax from=305.1n to=tr4
+meas tran l5 max outmax from=405.1n to=tr5
+meas tran l6 max outmax from=505.1n to=tr6
+meas tran l7 max outmax from=605.1n to=tr7
+meas tran l8 max outmax from=705n to=tr8
+let null_leak_v = max(max(max(l1, l2), max(l3, l4)), max(max(l5, l6), max(l7, l8)))
+print null_leak_v
+
+* decisions: rail levels at the end of each cycle and after the supply dip
+meas tran p1 find v(outp) at=95n
+meas tran n1 find v(outn) at=95n
+meas tran p2 find v(outp) at=195n
+meas tran n2 find v(outn) at=195n
+meas tran p3 find v(outp) at=295n
+meas tran n3 find v(outn) at=295n
+meas tran p4 find v(outp) at=395n
+meas tran n4 find v(outn) at=395n
+meas tran p5 find v(outp) at=495n
+meas tran n5 find v(outn) at=495n
+meas tran p6a find v(outp) at=564n
+meas tran p6 find v(outp) at=595n
+meas tran n6 find v(outn) at=595n
+meas tran p7 find v(outp) at=695n
+meas tran n7 find v(outn) at=695n
+meas tran p8 find v(outp) at=795n
+meas tran n8 find v(outn) at=795n
+meas tran p9 find v(outp) at=1295n
+meas tran n9 find v(outn) at=1295n
+meas tran top find v(vdda) at=95n
+let hi = top * 0.6
+let lo = top * 0.4
+let wrong = (p1 lt hi) + (n1 gt lo) + (p2 gt lo) + (n2 lt hi) + (p3 gt lo) + (n3 lt hi)
+let wrong = wrong + (p4 lt hi) + (n4 gt lo) + (p7 lt hi) + (n7 gt lo) + (p8 gt lo) + (n8 gt lo)
+let wrong = wrong + (p9 lt hi) + (n9 gt lo)
+let wrong = wrong + ((p5 gt lo) eq (n5 gt lo)) + ((p6 gt lo) eq (n6 gt lo)) + ((p6a gt lo) ne (p6 gt lo))
+let wrong_decisions = wrong
+print wrong_decisions
+
+* highest npn13G2 collector-emitter voltage over the whole run
+let vce = v(xcore.xbias.cs2)
+let vce = max(vce, v(xcore.lata) - v(xcore.xcmp.xda1.e))
+let vce = max(vce, v(xcore.lata) - v(xcore.xcmp.xda2.e))
+let vce = max(vce, v(xcore.lata) - v(xcore.xcmp.xda3.e))
+let vce = max(vce, v(xcore.lata) - v(xcore.xcmp.xda4.e))
+let vce = max(vce, v(xcore.latb) - v(xcore.xcmp.xdb1.e))
+let vce = max(vce, v(xcore.latb) - v(xcore.xcmp.xdb2.e))
+let vce = max(vce, v(xcore.latb) - v(xcore.xcmp.xdb3.e))
+let vce = max(vce, v(xcore.latb) - v(xcore.xcmp.xdb4.e))
+let vce = max(vce, v(xcore.xcmp.cxa) - v(xcore.xcmp.xxa1.e))
+let vce = max(vce, v(xcore.xcmp.cxa) - v(xcore.xcmp.xxa2.e))
+let vce = max(vce, v(xcore.xcmp.cxa) - v(xcore.xcmp.xxa3.e))
+let vce = max(vce, v(xcore.xcmp.cxb) - v(xcore.xcmp.xxb1.e))
+let vce = max(vce, v(xcore.xcmp.cxb) - v(xcore.xcmp.xxb2.e))
+let vce = max(vce, v(xcore.xcmp.cxb) - v(xcore.xcmp.xxb3.e))
+let vce = max(vce, v(xcore.xcmp.cpa) - v(xcore.xcmp.xpa1.e))
+let vce = max(vce, v(xcore.xcmp.cpa) - v(xcore.xcmp.xpa2.e))
+let vce = max(vce, v(xcore.xcmp.cpb) - v(xcore.xcmp.xpb1.e))
+let vce = max(vce, v(xcore.xcmp.cpb) - v(xcore.xcmp.xpb2.e))
+let vce = max(vce, v(xcore.xcmp.cua) - v(xcore.xcmp.xua.e))
+let vce = max(vce, v(xcore.xcmp.cub) - v(xcore.xcmp.xub.e))
+let vce_max_v = vecmax(vce)
+print vce_max_v
+.endc

@@ -1,0 +1,87 @@
+* pipsar trim DAC
+.subckt trimdac t0 t1 t2 t3 t4 t5 t6 lata latb vbp vbc vdda vss
+
+* reference, half a core source spread over 50 units
+xrf_s rf1 vbp vdda vdda sg13_hv_pmos w=1u l=4u
+xrf_c rf vbc rf1 vdda sg13_hv_pmos w=2u l=1u
+xrn rf rf vss vss sg13_hv_nmos w=1u l=4u
+xrm vg rf vss vss sg13_hv_nmos w=1u l=4u
+xrd32 vg vg vdda trim_u32
+xrd16 vg vg vdda trim_u16
+xrd2 vg vg vdda trim_u2
+xwg vg vss cparasitic c=10f
+
+* start-up boost
+* The unit gates hold about 1.5 pF, which 1 uA would slew for microseconds.
+* While eight sense units carry less than half their current, sb rises and
+* xbs1 pulls vg down. xbs2 opens the path only while the reference runs, so
+* power-down draws nothing.
+xsen sd vg vdda trim_u8
+xsd sd sd vss vss sg13_hv_nmos w=0.5u l=4u
+xsm sb sd vss vss sg13_hv_nmos w=0.5u l=4u
+xsp sb vbp vdda vdda sg13_hv_pmos w=0.3u l=15u
+xbs1 vg sb bs vss sg13_hv_nmos w=0.3u l=2u
+xbs2 bs rf vss vss sg13_hv_nmos w=2u l=0.5u
+
+* unit arrays, bit i holds 2^i units
+xs0 s0 vg vdda trim_u1
+xs1 s1 vg vdda trim_u2
+xs2 s2 vg vdda trim_u4
+xs3 s3 vg vdda trim_u8
+xs4 s4 vg vdda trim_u16
+xs5 s5 vg vdda trim_u32
+xs6 s6 vg vdda trim_u64
+
+* steering
+* t high sends the bit into lata, which raises the trip point.
+xw0 s0 t0 lata latb vdda vss trim_sw
+xw1 s1 t1 lata latb vdda vss trim_sw
+xw2 s2 t2 lata latb vdda vss trim_sw
+xw3 s3 t3 lata latb vdda vss trim_sw
+xw4 s4 t4 lata latb vdda vss trim_sw
+xw5 s5 t5 lata latb vdda vss trim_sw
+xw6 s6 t6 lata latb vdda vss trim_sw
+.ends trimdac
+
+* unit current source, about 20 nA in strong inversion
+.subckt trim_u1 d g vdda
+xp d g vdda vdda sg13_hv_pmos w=0.3u l=15u
+.ends trim_u1
+
+.subckt trim_u2 d g vdda
+xa d g vdda trim_u1
+xb d g vdda trim_u1
+.ends trim_u2
+
+.subckt trim_u4 d g vdda
+xa d g vdda trim_u2
+xb d g vdda trim_u2
+.ends trim_u4
+
+.subckt trim_u8 d g vdda
+xa d g vdda trim_u4
+xb d g vdda trim_u4
+.ends trim_u8
+
+.subckt trim_u16 d g vdda
+xa d g vdda trim_u8
+xb d g vdda trim_u8
+.ends trim_u16
+
+.subckt trim_u32 d g vdda
+xa d g vdda trim_u16
+xb d g vdda trim_u16
+.ends trim_u32
+
+.subckt trim_u64 d g vdda
+xa d g vdda trim_u32
+xb d g vdda trim_u32
+.ends trim_u64
+
+* steering pair with its own inverter
+.subckt trim_sw s t lata latb vdda vss
+xi_p tb t vdda vdda sg13_hv_pmos w=1u l=0.45u
+xi_n tb t vss vss sg13_hv_nmos w=0.5u l=0.45u
+xa lata tb s vdda sg13_hv_pmos w=0.5u l=0.45u
+xb latb t s vdda sg13_hv_pmos w=0.5u l=0.45u
+.ends trim_sw
