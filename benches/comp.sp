@@ -3,26 +3,28 @@
 * supply with a 20 mV dip during the 50 uV decision
 vsup vdda 0 pwl(0 {vdda} 565n {vdda} 567n {vdda-0.02} 585n {vdda-0.02} 587n {vdda})
 
-* control inputs through 1 kohm with 100 ps edges
-ven en0 0 dc {vdda} pwl(0 0 10n 0 10.1n {vdda}
-+ 100n {vdda} 100.1n 0 105n 0 105.1n {vdda}
-+ 200n {vdda} 200.1n 0 205n 0 205.1n {vdda}
-+ 300n {vdda} 300.1n 0 305n 0 305.1n {vdda}
-+ 400n {vdda} 400.1n 0 405n 0 405.1n {vdda}
-+ 500n {vdda} 500.1n 0 505n 0 505.1n {vdda}
-+ 600n {vdda} 600.1n 0 605n 0 605.1n {vdda})
-vpd pd0 0 dc 0 pwl(0 0 700n 0 700.1n {vdda} 800n {vdda} 800.1n 0)
-ren en0 en 1k
-rpd pd0 pd 1k
-vt0 t0s 0 0
-vt6 t6s 0 {vdda}
-rt0 t0s t0 1k
-rt1 t0s t1 1k
-rt2 t0s t2 1k
-rt3 t0s t3 1k
-rt4 t0s t4 1k
-rt5 t0s t5 1k
-rt6 t6s t6 1k
+* logic rail and control inputs
+* Each control input comes from a 1.2 V source through sg13g2_buf_2 and lsup,
+* as it does from the engine.
+vlog vdd 0 {vdd}
+ven en0 0 dc {vdd} pwl(0 0 10n 0 10.1n {vdd}
++ 100n {vdd} 100.1n 0 105n 0 105.1n {vdd}
++ 200n {vdd} 200.1n 0 205n 0 205.1n {vdd}
++ 300n {vdd} 300.1n 0 305n 0 305.1n {vdd}
++ 400n {vdd} 400.1n 0 405n 0 405.1n {vdd}
++ 500n {vdd} 500.1n 0 505n 0 505.1n {vdd}
++ 600n {vdd} 600.1n 0 605n 0 605.1n {vdd})
+vpd pd0 0 dc 0 pwl(0 0 700n 0 700.1n {vdd} 800n {vdd} 800.1n 0)
+vtl tl0 0 0
+vth th0 0 {vdd}
+xben en1 en0 vdd 0 sg13g2_buf_2
+xbpd pd1 pd0 vdd 0 sg13g2_buf_2
+xbtl tl1 tl0 vdd 0 sg13g2_buf_2
+xbth th1 th0 vdd 0 sg13g2_buf_2
+xuen en1 en enb vdd vdda 0 lsup
+xupd pd1 pd pdb vdd vdda 0 lsup
+xutl tl1 tl tlb vdd vdda 0 lsup
+xuth th1 th thb vdd vdda 0 lsup
 
 * differential input about 0.4 V through 100 ohm
 * dif is the step plus, where sel is 1, the trip point found by the DC sweep.
@@ -36,12 +38,12 @@ bn inn 0 v = 0.4 - (v(step) + v(trip) * v(sel)) / 2
 rinp inp vinp 100
 rinn inn vinn 100
 
-xcore vinp vinn outp outn en pd ok t0 t1 t2 t3 t4 t5 t6 vdda 0 core
+xcore vinp vinn outp outn en pd ok tl tl tl tl tl tl th vdda 0 core
 
 * next-stage loads
-xlp outp 0 cap_cmim w=1.75u l=1.75u
-xln outn 0 cap_cmim w=1.75u l=1.75u
-xlo ok 0 cap_cmim w=1.75u l=1.75u
+xdp outp outp1 vdd 0 lsdown
+xdn outn outn1 vdd 0 lsdown
+xdo ok ok1 vdd 0 lsdown
 
 .control
 set num_threads=1

@@ -48,7 +48,7 @@ xpd_q vbc pdb vdda vdda sg13_hv_pmos w=0.5u l=0.45u
 * rests near one Vbe.
 xcs_p cs1 vbp vdda vdda sg13_hv_pmos w=1u l=4u
 xcs_c vcasn vbc cs1 vdda sg13_hv_pmos w=2u l=1u
-xcs_n vcasn vcasn cs2 vss sg13_hv_nmos w=1u l=1u
+xcs_n vcasn vcasn cs2 vss sg13_hv_nmos w=4u l=1u
 xcs_q cs2 cs2 vss vss npn13G2 Nx=1 selft=0
 xpd_n vcasn pd vss vss sg13_hv_nmos w=0.5u l=0.45u
 

@@ -46,6 +46,19 @@ xbla_c lata vbc bla1 vdda sg13_hv_pmos w=2u l=1u
 xblb_s blb1 vbp vdda vdda sg13_hv_pmos w=1u l=4u
 xblb_c latb vbc blb1 vdda sg13_hv_pmos w=2u l=1u
 
+* latch-node clamp
+* xcta and xctb hold a starved latch node about 0.2 V under its rest level,
+* so a large overdrive neither collapses it nor saturates the cross-coupled
+* units. vcat is one NMOS Vgs over a unit carrying an eighth of the rest
+* current, which leaves the clamps at tens of nA when balanced.
+xcr_s cr1 vbp vdda vdda sg13_hv_pmos w=0.5u l=8u
+xcr_c vcat vbc cr1 vdda sg13_hv_pmos w=1u l=2u
+xcr_n vcat vcat nrep vss sg13_hv_nmos w=1u l=1u
+xcr_q nrep nrep vss cmp_unit
+xcr_pd vcat pd vss vss sg13_hv_nmos w=0.5u l=0.45u
+xcta vdda vcat lata vss sg13_hv_nmos w=4u l=1u
+xctb vdda vcat latb vss sg13_hv_nmos w=4u l=1u
+
 * equalizer
 * Shorting lata to latb while en is low clears the previous decision.
 xeq lata rst latb vss sg13_hv_nmos w=2u l=0.45u
@@ -131,5 +144,5 @@ xwon outn vss cparasitic c=5f
 * node stalls the transient at low current.
 .subckt cmp_unit c b vss
 xq c b e vss npn13G2 Nx=1 selft=0
-xr e vss vss rppd w=0.5u l=58u
+xr e vss vss rppd w=0.5u l=87u
 .ends cmp_unit
