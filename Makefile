@@ -3,7 +3,7 @@
 IVERILOG = iverilog -g2012
 BUILD = build
 
-.PHONY: all engine netlists test test-engine test-python
+.PHONY: all engine netlists convert signoff python-packages test test-engine test-python
 
 all: engine netlists
 
@@ -23,7 +23,16 @@ $(BUILD)/engine/tb_sar_engine.vvp: tests/engine/tb_sar_engine.sv rtl/sar_engine.
 test-engine: $(BUILD)/engine/tb_sar_engine.vvp
 	vvp -n $<
 
-test-python:
+python-packages:
+	python3 -c 'import numpy, pytest' 2>/dev/null || python3 -m pip install -q pytest numpy
+
+test-python: python-packages
 	python3 -m pytest -q tests
 
 test: test-engine test-python
+
+convert: all
+	signoff sim signoff/pipsar.toml adc --corner tt
+
+signoff: all
+	signoff run signoff/pipsar.toml

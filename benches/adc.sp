@@ -13,7 +13,7 @@ cref vref 0 100n
 * reset, enable and conversion clock
 vrst rst_n 0 pwl(0 0 0.1u 0 0.101u {vdd})
 ven en 0 pwl(0 0 0.5u 0 0.501u {vdd})
-vclk clk 0 pulse(0 {vdd} 1u 1n 1n 499n 1u)
+vclk clk 0 pulse(0 {vdd} 0 1n 1n 499n 1u)
 
 * input: full-scale 490 kHz sine until calibration ends, then code centres 32 169 306 443 580 717 854 991
 vsine sine 0 sin(0 0.8 490k)
@@ -39,15 +39,15 @@ xeng clk en rst_n ok cmp_p cmp_n pd go sample cal d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 
 
 .csparam vdd_rail={vdd}
 .csparam vdda_rail={vdda}
-.tran 0.5n 17u 0 2n
+.tran 0.5n 12.85u 0 2n
 
 .control
 run
 
 * measure power over four conversions at 1 MS/s
-meas tran idd avg i(vvdd) from=12u to=16u
-meas tran idda avg i(vvdda) from=12u to=16u
-meas tran iref avg i(vvref) from=12u to=16u
+meas tran idd avg i(vvdd) from=8u to=12u
+meas tran idda avg i(vvdda) from=8u to=12u
+meas tran iref avg i(vvref) from=8u to=12u
 let core_power = -(idd*vdd_rail + idda*vdda_rail)*1e6
 let power = core_power + 20
 let ref_power = -iref*0.8*1e6

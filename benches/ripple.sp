@@ -9,9 +9,9 @@ vvdda vdda_quiet 0 {vdda}
 vsquare0 square0 0 pulse(-1 1 0 2n 2n 48n 100n)
 vsquare1 square1 0 pulse(-1 1 33.3n 2n 2n 48n 100n)
 vsquare2 square2 0 pulse(-1 1 66.7n 2n 2n 48n 100n)
-vwindow0 window0 0 pwl(0 0 9.8u 0 9.802u 1 11.8u 1 11.802u 0)
-vwindow1 window1 0 pwl(0 0 11.8u 0 11.802u 1 13.8u 1 13.802u 0)
-vwindow2 window2 0 pwl(0 0 13.8u 0 13.802u 1 15.8u 1 15.802u 0)
+vwindow0 window0 0 pwl(0 0 7.8u 0 7.802u 1 8.8u 1 8.802u 0)
+vwindow1 window1 0 pwl(0 0 8.8u 0 8.802u 1 9.8u 1 9.802u 0)
+vwindow2 window2 0 pwl(0 0 9.8u 0 9.802u 1 11u 1)
 bripple vdda vdda_quiet v = 0.01*(v(square0)*v(window0) + v(square1)*v(window1) + v(square2)*v(window2))
 vvref vref_source 0 0.8
 rref vref_source vref 10
@@ -20,7 +20,7 @@ cref vref 0 100n
 * reset, enable and conversion clock
 vrst rst_n 0 pwl(0 0 0.1u 0 0.101u {vdd})
 ven en 0 pwl(0 0 0.5u 0 0.501u {vdd})
-vclk clk 0 pulse(0 {vdd} 1u 1n 1n 499n 1u)
+vclk clk 0 pulse(0 {vdd} 0 1n 1n 499n 1u)
 
 * input at the centre of code 512
 vinp inp_source 0 0.40039
@@ -37,7 +37,7 @@ xeng clk en rst_n ok cmp_p cmp_n pd go sample cal d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 
 .save v(en) v(sample) v(ready) v(cal_done) v(window0) v(window1) v(window2)
 .save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
 
-.tran 0.5n 16u 0 2n
+.tran 0.5n 10.9u 0 2n
 
 .control
 run
