@@ -1,0 +1,126 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reads that saw only the
+specification and the plan. A second read of the plan added cases S1 to S4.
+Each row names the run that covers it. A bench row such as ``comp`` is run
+with ``signoff sim signoff/pipsar.toml comp --corner CORNER`` or as part of
+``signoff run signoff/pipsar.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 9 27 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - O1
+     - Decision and shifter polarity undefined. At +0.75 V the kept-bit rule
+       gave code 0 instead of 991, and an inverting lsdown turned NULL into
+       both rails high.
+     - serious
+     - Polarity table in the datasheet. lsdown is non-inverting, the
+       comparator's vinp is topn, and cmp_p = 1 keeps the bit in both
+       searches.
+     - ``adc`` inputs at codes 32 and 991; ``make test-engine`` sign cases
+   * - O2, L3, B2
+     - The kit's 10% Is sigma on every npn13G2 instance gives about 10 mV of
+       offset sigma with plain HBT loads, so about one run in ten clips the
+       trim range.
+     - serious
+     - Offset-setting HBTs are emitter-degenerated with kit resistors.
+     - ``trim`` offset_mv over 5 seeds at tt, ss_cold and ff_hot
+   * - O3
+     - Latch hysteresis under mismatch. A cross-coupled loop gain near one
+       makes decisions depend on the previous bit.
+     - serious
+     - Cross-coupled pair sized for a loop gain below one. The trim bench
+       reports hysteresis.
+     - ``trim`` hysteresis_mv over 5 seeds at each corner
+   * - O4
+     - A ripple edge flips a continuous-time output after valid, and the
+       engine stores the other rail as the next bit.
+     - serious
+     - Output latch in which the first rail wins and holds until en falls.
+       go rises only after valid has fallen.
+     - ``comp`` ripple edge while en is high; ``ripple`` bench
+   * - O5, L5
+     - Calibration sees the live input through the top-plate switches.
+     - serious
+     - cal closes the top-plate switches, opens the input switches and
+       parks the bottom plates. The first conversion waits for the second
+       clk edge after cal_done.
+     - ``adc`` with a full-scale 490 kHz sine until calibration ends
+   * - L1
+     - Two separate third stages leave no decision near zero input, and the
+       engine waits forever.
+     - serious
+     - One third stage feeds a regenerative output latch that always
+       decides. DC inputs sit at code centres.
+     - ``comp`` at 0 V and 50 uV; ``adc`` inputs at code centres
+   * - L2
+     - A symmetric enable delay swallows the short go-low pulse between
+       bits, so the previous bit passes.
+     - serious
+     - The enable delay is a one-shot that en low resets within 1 ns.
+     - ``comp`` 5 ns en-low pulse between a 400 mV step and a 0.8 mV step
+   * - L4
+     - Calibration and reset assume both rails are up.
+     - serious
+     - ok waits for the bias current and for vdda, the engine recalibrates
+       when ok falls, rst_n clears the engine, and every lsup rests with y
+       high when vdd is absent.
+     - ``bias`` vdda ramp (ok_vdda_v); ``make test-engine``
+   * - B1
+     - The starved latch node needs 12 to 35 ns to recover from 400 mV.
+     - serious
+     - Bleed current on each latch node.
+     - ``comp`` delay_ns from 400 mV of the other sign at every corner
+   * - B3
+     - The trim step spreads by 1.58 over corners.
+     - moderate
+     - Step centred at 0.42 mV at tt.
+     - ``trimdac`` at every corner
+   * - B4
+     - The search starts before the bias settles.
+     - serious
+     - The engine waits for ok and two clk edges.
+     - ``trim`` and ``adc`` first_code_us
+   * - B5
+     - CI time over the CPU limit.
+     - moderate
+     - Trip points from ramps at the found code, and each bench's CPU time
+       recorded in the README.
+     - CI run time
+   * - S1
+     - Calibration can run on a half-risen vdda, and the wrong code stays.
+     - serious
+     - ok also requires vdda above a threshold that gives the comparator
+       full headroom at every corner, and the engine calibrates again when
+       ok falls.
+     - ``bias`` ok_vdda_v; a trim run during a slow vdda ramp is not built
+       yet and is listed in signoff/pending
+   * - S2
+     - Rows that need the extracted core can pass on its schematic.
+     - serious
+     - The core layout and its analog configuration are not built yet. The
+       rows hold the schematic until then, and the drawn core is listed in
+       signoff/pending.
+     - not built yet (signoff/pending)
+   * - S3
+     - Model agreement measured at the model's own trim code hides search
+       errors.
+     - serious
+     - The model bench must run the engine's search on the transistor core
+       and compare residuals at each one's own code.
+     - not built yet (signoff/pending)
+   * - S4
+     - The width of ready was undefined, so logic sampling on the next clk
+       edge could miss it.
+     - moderate
+     - code is stable before ready rises, ready holds until the MSB of the
+       next conversion is captured (at least the enable delay past the next
+       clk edge), and code holds until the next update.
+     - ``make test-engine`` ready and code timing checks
