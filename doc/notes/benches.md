@@ -1,0 +1,15 @@
+# Bench notes
+
+Each entry is a first cut of a bench that missed, with its cause and the fix that was kept.
+
+## Trip point read from the third stage did not match the decisions
+
+The first trim bench read the trip point where the third stage's outputs thp and thn cross in a slow ramp, with the comparator idle. In one of five tt seeds this gave a residual of 3.55 mV at a code the search had found from the comparator's own decisions. The crossing leaves out the output latch, whose input pair adds its own offset at the third stage's output, so it is not the point at which the comparator decides. The bench now drives en from a steady 120 ns strobe once calibration has ended, records every decision while the input ramps up and down, and takes each trip point midway between the last decision of one sign and the first of the other. The tt seeds then gave residuals of 0.08 to 0.24 mV.
+
+## Converter benches ran past the time-out
+
+At reltol = 1e-4 the adc bench had not reached its end after 30 minutes at tt. During a conversion the median time step is about 20 ps, and each Newton iteration loads about a thousand PSP transistors. reltol was raised to the ngspice default of 1e-3, which halves the run time, and the benches now stop once the last conversion they need has ended (adc at 12.85 us, ripple at 10.9 us).
+
+## Behavioural input sources stopped the trim bench
+
+One trim seed stopped with 'timestep too small' at the branch of the B-source that formed the negative input. The two inputs are now plain PWL sources typed out from the same ramp.
