@@ -117,7 +117,8 @@ xrd_n2 rdy rst vss vss sg13_hv_nmos w=0.5u l=0.45u
 
 * output latch
 * la and lb rest at vdda until rdy. The first side to fall wins, and the
-* cross-coupled NMOS then cut the input pair off the held side.
+* cross-coupled NMOS then cut the input pair off the held side. The weak
+* keepers hold the low side against the input pair and leakage.
 xlt lt rdy vss vss sg13_hv_nmos w=2u l=0.45u
 xlip dp thp lt vss sg13_hv_nmos w=2u l=0.45u
 xlin dn thn lt vss sg13_hv_nmos w=2u l=0.45u
@@ -129,6 +130,10 @@ xlra la rdy vdda vdda sg13_hv_pmos w=1u l=0.45u
 xlrb lb rdy vdda vdda sg13_hv_pmos w=1u l=0.45u
 xlrp dp rdy vdda vdda sg13_hv_pmos w=0.5u l=0.45u
 xlrn dn rdy vdda vdda sg13_hv_pmos w=0.5u l=0.45u
+xlka la lb lka vss sg13_hv_nmos w=0.3u l=2u
+xlkb lb la lkb vss sg13_hv_nmos w=0.3u l=2u
+xlkc lka rdy vss vss sg13_hv_nmos w=0.3u l=2u
+xlkd lkb rdy vss vss sg13_hv_nmos w=0.3u l=2u
 
 * output drivers
 xop_p outp la vdda vdda sg13_hv_pmos w=2u l=0.45u

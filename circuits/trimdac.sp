@@ -1,14 +1,14 @@
 * pipsar trim DAC
 .subckt trimdac t0 t1 t2 t3 t4 t5 t6 lata latb vbp vbc vdda vss
 
-* reference, half a core source spread over 50 units
+* reference, half a core source spread over 56 units
 xrf_s rf1 vbp vdda vdda sg13_hv_pmos w=1u l=4u
 xrf_c rf vbc rf1 vdda sg13_hv_pmos w=2u l=1u
 xrn rf rf vss vss sg13_hv_nmos w=1u l=4u
 xrm vg rf vss vss sg13_hv_nmos w=1u l=4u
 xrd32 vg vg vdda trim_u32
 xrd16 vg vg vdda trim_u16
-xrd2 vg vg vdda trim_u2
+xrd8 vg vg vdda trim_u8
 xwg vg vss cparasitic c=10f
 
 * start-up boost
@@ -34,13 +34,13 @@ xs6 s6 vg vdda trim_u64
 
 * steering
 * t high sends the bit into lata, which raises the trip point.
-xw0 s0 t0 lata latb vdda vss trim_sw
-xw1 s1 t1 lata latb vdda vss trim_sw
-xw2 s2 t2 lata latb vdda vss trim_sw
-xw3 s3 t3 lata latb vdda vss trim_sw
-xw4 s4 t4 lata latb vdda vss trim_sw
-xw5 s5 t5 lata latb vdda vss trim_sw
-xw6 s6 t6 lata latb vdda vss trim_sw
+xw0 s0 t0 lata latb vbc vdda trim_sw
+xw1 s1 t1 lata latb vbc vdda trim_sw
+xw2 s2 t2 lata latb vbc vdda trim_sw
+xw3 s3 t3 lata latb vbc vdda trim_sw
+xw4 s4 t4 lata latb vbc vdda trim_sw
+xw5 s5 t5 lata latb vbc vdda trim_sw
+xw6 s6 t6 lata latb vbc vdda trim_sw
 .ends trimdac
 
 * unit current source, about 20 nA in strong inversion
@@ -78,10 +78,9 @@ xa d g vdda trim_u32
 xb d g vdda trim_u32
 .ends trim_u64
 
-* steering pair with its own inverter
-.subckt trim_sw s t lata latb vdda vss
-xi_p tb t vdda vdda sg13_hv_pmos w=1u l=0.45u
-xi_n tb t vss vss sg13_hv_nmos w=0.5u l=0.45u
-xa lata tb s vdda sg13_hv_pmos w=0.5u l=0.45u
+* steering pair
+* xa sits at vbc, so it takes the current only once t rises and turns xb off.
+.subckt trim_sw s t lata latb vbc vdda
+xa lata vbc s vdda sg13_hv_pmos w=0.5u l=0.45u
 xb latb t s vdda sg13_hv_pmos w=0.5u l=0.45u
 .ends trim_sw
