@@ -3,19 +3,19 @@
 
 * enable logic
 * rst is high while en is low or pd is high.
-xpi_p pdb pd vdda vdda sg13_hv_pmos w=1u l=0.45u
-xpi_n pdb pd vss vss sg13_hv_nmos w=0.5u l=0.45u
-xrs_p1 rst en vdda vdda sg13_hv_pmos w=1u l=0.45u
-xrs_p2 rst pdb vdda vdda sg13_hv_pmos w=1u l=0.45u
-xrs_n1 rst en rs1 vss sg13_hv_nmos w=1u l=0.45u
-xrs_n2 rs1 pdb vss vss sg13_hv_nmos w=1u l=0.45u
+xpi_p pdb pd vdda vdda sg13_hv_pmos w=1u l=0.45u $ logic, minimum length
+xpi_n pdb pd vss vss sg13_hv_nmos w=0.5u l=0.45u $ logic, minimum length
+xrs_p1 rst en vdda vdda sg13_hv_pmos w=1u l=0.45u $ NAND pull-up
+xrs_p2 rst pdb vdda vdda sg13_hv_pmos w=1u l=0.45u $ NAND pull-up
+xrs_n1 rst en rs1 vss sg13_hv_nmos w=1u l=0.45u $ series pair, doubled width
+xrs_n2 rs1 pdb vss vss sg13_hv_nmos w=1u l=0.45u $ series pair, doubled width
 
 * input stage: cascoded tail and PMOS pair
-xtl_s tl1 vbp vdda vdda sg13_hv_pmos w=20u l=4u ng=4
-xtl_c tail vbc tl1 vdda sg13_hv_pmos w=40u l=1u ng=4
-xina lata vinp tail tail sg13_hv_pmos w=40u l=2u ng=8
-xinb latb vinn tail tail sg13_hv_pmos w=40u l=2u ng=8
-xwt tail vss cparasitic c=10f
+xtl_s tl1 vbp vdda vdda sg13_hv_pmos w=20u l=4u ng=4 $ ten core units, 20 uA
+xtl_c tail vbc tl1 vdda sg13_hv_pmos w=40u l=1u ng=4 $ wide for low Vds at 20 uA
+xina lata vinp tail tail sg13_hv_pmos w=40u l=2u ng=8 $ gm/Id near 9.5 for the trim step; 80 um2 for matching
+xinb latb vinn tail tail sg13_hv_pmos w=40u l=2u ng=8 $ matches xina
+xwt tail vss cparasitic c=10f $ tail wire
 
 * latch loads
 * Four diode units against three cross-coupled units per side set the loop
@@ -35,33 +35,33 @@ xxa3 cxa latb vss cmp_unit
 xxb1 cxb lata vss cmp_unit
 xxb2 cxb lata vss cmp_unit
 xxb3 cxb lata vss cmp_unit
-xkxa lata vcasn cxa vss sg13_hv_nmos w=4u l=0.5u
-xkxb latb vcasn cxb vss sg13_hv_nmos w=4u l=0.5u
-xwa lata vss cparasitic c=20f
-xwb latb vss cparasitic c=20f
+xkxa lata vcasn cxa vss sg13_hv_nmos w=4u l=0.5u $ triode at balance, keeps cxa at lata
+xkxb latb vcasn cxb vss sg13_hv_nmos w=4u l=0.5u $ matches xkxa
+xwa lata vss cparasitic c=20f $ latch-node wire
+xwb latb vss cparasitic c=20f $ latch-node wire
 
 * bleed, about a tenth of the branch
-xbla_s bla1 vbp vdda vdda sg13_hv_pmos w=1u l=4u
-xbla_c lata vbc bla1 vdda sg13_hv_pmos w=2u l=1u
-xblb_s blb1 vbp vdda vdda sg13_hv_pmos w=1u l=4u
-xblb_c latb vbc blb1 vdda sg13_hv_pmos w=2u l=1u
+xbla_s bla1 vbp vdda vdda sg13_hv_pmos w=1u l=4u $ half a core unit, 1 uA
+xbla_c lata vbc bla1 vdda sg13_hv_pmos w=2u l=1u $ cascode at the source density
+xblb_s blb1 vbp vdda vdda sg13_hv_pmos w=1u l=4u $ matches xbla_s
+xblb_c latb vbc blb1 vdda sg13_hv_pmos w=2u l=1u $ matches xbla_c
 
 * latch-node clamp
 * xcta and xctb hold a starved latch node about 0.2 V under its rest level,
 * so a large overdrive neither collapses it nor saturates the cross-coupled
 * units. vcat is one NMOS Vgs over a unit carrying an eighth of the rest
 * current, which leaves the clamps at tens of nA when balanced.
-xcr_s cr1 vbp vdda vdda sg13_hv_pmos w=0.5u l=8u
-xcr_c vcat vbc cr1 vdda sg13_hv_pmos w=1u l=2u
-xcr_n vcat vcat nrep vss sg13_hv_nmos w=1u l=1u
-xcr_q nrep nrep vss cmp_unit
-xcr_pd vcat pd vss vss sg13_hv_nmos w=0.5u l=0.45u
-xcta vdda vcat lata vss sg13_hv_nmos w=4u l=1u
-xctb vdda vcat latb vss sg13_hv_nmos w=4u l=1u
+xcr_s cr1 vbp vdda vdda sg13_hv_pmos w=0.5u l=8u $ an eighth of a unit, 0.25 uA
+xcr_c vcat vbc cr1 vdda sg13_hv_pmos w=1u l=2u $ cascode at the source density
+xcr_n vcat vcat nrep vss sg13_hv_nmos w=1u l=1u $ Vgs replica of the clamps
+xcr_q nrep nrep vss cmp_unit $ unit at an eighth of its rest current
+xcr_pd vcat pd vss vss sg13_hv_nmos w=0.5u l=0.45u $ holds vcat low in power-down
+xcta vdda vcat lata vss sg13_hv_nmos w=4u l=1u $ four times the replica density
+xctb vdda vcat latb vss sg13_hv_nmos w=4u l=1u $ matches xcta
 
 * equalizer
 * Shorting lata to latb while en is low clears the previous decision.
-xeq lata rst latb vss sg13_hv_nmos w=2u l=0.45u
+xeq lata rst latb vss sg13_hv_nmos w=2u l=0.45u $ a few kohm, settles lata and latb in 1 ns
 
 * push-pull stage
 * Two units pull each output down and one unit of the other side pushes it up
@@ -71,83 +71,83 @@ xpa1 cpa lata vss cmp_unit
 xpa2 cpa lata vss cmp_unit
 xpb1 cpb latb vss cmp_unit
 xpb2 cpb latb vss cmp_unit
-xkpa s2a vcasn cpa vss sg13_hv_nmos w=2u l=0.5u
-xkpb s2b vcasn cpb vss sg13_hv_nmos w=2u l=0.5u
+xkpa s2a vcasn cpa vss sg13_hv_nmos w=2u l=0.5u $ density of the vcasn reference
+xkpb s2b vcasn cpb vss sg13_hv_nmos w=2u l=0.5u $ matches xkpa
 xua cua lata vss cmp_unit
 xub cub latb vss cmp_unit
-xkua mua vcasn cua vss sg13_hv_nmos w=1u l=0.5u
-xkub mub vcasn cub vss sg13_hv_nmos w=1u l=0.5u
-xmua mua mua vdda vdda sg13_hv_pmos w=1u l=1u
-xmub mub mub vdda vdda sg13_hv_pmos w=1u l=1u
-xmsa s2b mua vdda vdda sg13_hv_pmos w=1u l=1u
-xmsb s2a mub vdda vdda sg13_hv_pmos w=1u l=1u
-xr2a vdda s2a vss rhigh w=0.5u l=37u
-xr2b vdda s2b vss rhigh w=0.5u l=37u
-xcla s2a s2a vdda vdda sg13_hv_pmos w=0.5u l=0.45u
-xclb s2b s2b vdda vdda sg13_hv_pmos w=0.5u l=0.45u
-xws2a s2a vss cparasitic c=5f
-xws2b s2b vss cparasitic c=5f
+xkua mua vcasn cua vss sg13_hv_nmos w=1u l=0.5u $ half of xkpa for half the current
+xkub mub vcasn cub vss sg13_hv_nmos w=1u l=0.5u $ matches xkua
+xmua mua mua vdda vdda sg13_hv_pmos w=1u l=1u $ push mirror input, 1.75 uA
+xmub mub mub vdda vdda sg13_hv_pmos w=1u l=1u $ matches xmua
+xmsa s2b mua vdda vdda sg13_hv_pmos w=1u l=1u $ 1:1 push mirror
+xmsb s2a mub vdda vdda sg13_hv_pmos w=1u l=1u $ 1:1 push mirror
+xr2a vdda s2a vss rhigh w=0.5u l=37u $ 100 kohm, 0.18 V drop at rest
+xr2b vdda s2b vss rhigh w=0.5u l=37u $ matches xr2a
+xcla s2a s2a vdda vdda sg13_hv_pmos w=0.5u l=0.45u $ clamp, off within 0.4 V of vdda
+xclb s2b s2b vdda vdda sg13_hv_pmos w=0.5u l=0.45u $ matches xcla
+xws2a s2a vss cparasitic c=5f $ output wire
+xws2b s2b vss cparasitic c=5f $ output wire
 
 * third stage, long-tailed NMOS pair
 * thp and thn are the continuous-time decision: thp above thn means outp wins.
-xb3_s b31 vbp vdda vdda sg13_hv_pmos w=2u l=4u
-xb3_c nb3 vbc b31 vdda sg13_hv_pmos w=4u l=1u
-xb3_n nb3 nb3 vss vss sg13_hv_nmos w=1u l=2u
-xt3 t3 nb3 vss vss sg13_hv_nmos w=3u l=2u
-xm3a thn s2a t3 vss sg13_hv_nmos w=2u l=0.5u
-xm3b thp s2b t3 vss sg13_hv_nmos w=2u l=0.5u
-xr3p vdda thp vss rhigh w=0.5u l=37u
-xr3n vdda thn vss rhigh w=0.5u l=37u
-xwtp thp vss cparasitic c=5f
-xwtn thn vss cparasitic c=5f
+xb3_s b31 vbp vdda vdda sg13_hv_pmos w=2u l=4u $ one core unit, 2 uA
+xb3_c nb3 vbc b31 vdda sg13_hv_pmos w=4u l=1u $ cascode at the source density
+xb3_n nb3 nb3 vss vss sg13_hv_nmos w=1u l=2u $ tail mirror input
+xt3 t3 nb3 vss vss sg13_hv_nmos w=3u l=2u $ three times xb3_n, 6 uA
+xm3a thn s2a t3 vss sg13_hv_nmos w=2u l=0.5u $ small gate load on s2a
+xm3b thp s2b t3 vss sg13_hv_nmos w=2u l=0.5u $ matches xm3a
+xr3p vdda thp vss rhigh w=0.5u l=37u $ 100 kohm, 0.3 V drop at rest
+xr3n vdda thn vss rhigh w=0.5u l=37u $ matches xr3p
+xwtp thp vss cparasitic c=5f $ output wire
+xwtn thn vss cparasitic c=5f $ output wire
 
 * enable delay
 * A one-shot: rst discharges the ramp at once, and the ramp recharges from a
 * cascoded 0.5 uA source while en is high.
-xrm_s rm1 vbp vdda vdda sg13_hv_pmos w=0.5u l=4u
-xrm_c rmp vbc rm1 vdda sg13_hv_pmos w=1u l=1u
-xrm_k rmp vss cap_cmim w=3u l=3u
-xrm_r rmp rst vss vss sg13_hv_nmos w=1u l=0.45u
-xd1_p dl1 rmp vdda vdda sg13_hv_pmos w=1u l=0.45u
-xd1_n dl1 rmp vss vss sg13_hv_nmos w=0.5u l=0.45u
-xrd_p1 rd1 dl1 vdda vdda sg13_hv_pmos w=2u l=0.45u
-xrd_p2 rdy rst rd1 vdda sg13_hv_pmos w=2u l=0.45u
-xrd_n1 rdy dl1 vss vss sg13_hv_nmos w=0.5u l=0.45u
-xrd_n2 rdy rst vss vss sg13_hv_nmos w=0.5u l=0.45u
+xrm_s rm1 vbp vdda vdda sg13_hv_pmos w=0.5u l=4u $ a quarter unit, 0.5 uA
+xrm_c rmp vbc rm1 vdda sg13_hv_pmos w=1u l=1u $ cascode at the source density
+xrm_k rmp vss cap_cmim w=3u l=3u $ sets 50 ns at tt with the 0.5 uA source
+xrm_r rmp rst vss vss sg13_hv_nmos w=1u l=0.45u $ discharges the ramp in 0.3 ns
+xd1_p dl1 rmp vdda vdda sg13_hv_pmos w=1u l=0.45u $ threshold near vdda/2
+xd1_n dl1 rmp vss vss sg13_hv_nmos w=0.5u l=0.45u $ threshold near vdda/2
+xrd_p1 rd1 dl1 vdda vdda sg13_hv_pmos w=2u l=0.45u $ NOR pull-up, doubled for the series pair
+xrd_p2 rdy rst rd1 vdda sg13_hv_pmos w=2u l=0.45u $ NOR pull-up, doubled for the series pair
+xrd_n1 rdy dl1 vss vss sg13_hv_nmos w=0.5u l=0.45u $ NOR pull-down
+xrd_n2 rdy rst vss vss sg13_hv_nmos w=0.5u l=0.45u $ NOR pull-down
 
 * output latch
 * la and lb rest at vdda until rdy. The first side to fall wins, and the
 * cross-coupled NMOS then cut the input pair off the held side. The weak
 * keepers hold the low side against the input pair and leakage.
-xlt lt rdy vss vss sg13_hv_nmos w=2u l=0.45u
-xlip dp thp lt vss sg13_hv_nmos w=2u l=0.45u
-xlin dn thn lt vss sg13_hv_nmos w=2u l=0.45u
-xlxa la lb dp vss sg13_hv_nmos w=1u l=0.45u
-xlxb lb la dn vss sg13_hv_nmos w=1u l=0.45u
-xlpa la lb vdda vdda sg13_hv_pmos w=1u l=0.45u
-xlpb lb la vdda vdda sg13_hv_pmos w=1u l=0.45u
-xlra la rdy vdda vdda sg13_hv_pmos w=1u l=0.45u
-xlrb lb rdy vdda vdda sg13_hv_pmos w=1u l=0.45u
-xlrp dp rdy vdda vdda sg13_hv_pmos w=0.5u l=0.45u
-xlrn dn rdy vdda vdda sg13_hv_pmos w=0.5u l=0.45u
-xlka la lb lka vss sg13_hv_nmos w=0.3u l=2u
-xlkb lb la lkb vss sg13_hv_nmos w=0.3u l=2u
-xlkc lka rdy vss vss sg13_hv_nmos w=0.3u l=2u
-xlkd lkb rdy vss vss sg13_hv_nmos w=0.3u l=2u
+xlt lt rdy vss vss sg13_hv_nmos w=1u l=2u $ slow tail, the inputs act for about 1 ns
+xlip dp thp lt vss sg13_hv_nmos w=1u l=1u $ latch input, 1 um2 against offset
+xlin dn thn lt vss sg13_hv_nmos w=1u l=1u $ matches xlip
+xlxa la lb dp vss sg13_hv_nmos w=0.5u l=1u $ regenerative pair, slowed
+xlxb lb la dn vss sg13_hv_nmos w=0.5u l=1u $ regenerative pair, slowed
+xlpa la lb vdda vdda sg13_hv_pmos w=0.5u l=1u $ regenerative pair, slowed
+xlpb lb la vdda vdda sg13_hv_pmos w=0.5u l=1u $ regenerative pair, slowed
+xlra la rdy vdda vdda sg13_hv_pmos w=1u l=0.45u $ reset to vdda
+xlrb lb rdy vdda vdda sg13_hv_pmos w=1u l=0.45u $ reset to vdda
+xlrp dp rdy vdda vdda sg13_hv_pmos w=0.5u l=0.45u $ reset of the internal node
+xlrn dn rdy vdda vdda sg13_hv_pmos w=0.5u l=0.45u $ reset of the internal node
+xlka la lb lka vss sg13_hv_nmos w=0.3u l=2u $ weak keeper, long channel
+xlkb lb la lkb vss sg13_hv_nmos w=0.3u l=2u $ weak keeper, long channel
+xlkc lka rdy vss vss sg13_hv_nmos w=0.3u l=2u $ keeper enable
+xlkd lkb rdy vss vss sg13_hv_nmos w=0.3u l=2u $ keeper enable
 
 * output drivers
-xop_p outp la vdda vdda sg13_hv_pmos w=2u l=0.45u
-xop_n outp la vss vss sg13_hv_nmos w=1u l=0.45u
-xon_p outn lb vdda vdda sg13_hv_pmos w=2u l=0.45u
-xon_n outn lb vss vss sg13_hv_nmos w=1u l=0.45u
-xwop outp vss cparasitic c=5f
-xwon outn vss cparasitic c=5f
+xop_p outp la vdda vdda sg13_hv_pmos w=2u l=0.45u $ drives lsdown and wire
+xop_n outp la vss vss sg13_hv_nmos w=1u l=0.45u $ drives lsdown and wire
+xon_p outn lb vdda vdda sg13_hv_pmos w=2u l=0.45u $ drives lsdown and wire
+xon_n outn lb vss vss sg13_hv_nmos w=1u l=0.45u $ drives lsdown and wire
+xwop outp vss cparasitic c=5f $ output wire
+xwon outn vss cparasitic c=5f $ output wire
 .ends comparator
 
 * degenerated npn13G2 unit
 * selft=0: at microamperes self-heating is negligible, and the kit's thermal
 * node stalls the transient at low current.
 .subckt cmp_unit c b vss
-xq c b e vss npn13G2 Nx=1 selft=0
-xr e vss vss rppd w=0.5u l=87u
+xq c b e vss npn13G2 Nx=1 selft=0 $ one emitter: the Is spread does not shrink with size
+xr e vss vss rppd w=0.5u l=87u $ about 80 mV at 1.75 uA
 .ends cmp_unit

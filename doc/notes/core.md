@@ -1,0 +1,59 @@
+# Comparator core notes
+
+Each entry is a first cut of the bias, the trim DAC, the comparator or their benches that missed, with its cause and the fix that was kept.
+
+## Bias core oscillated and stopped the transient
+
+The zero-TC core (xm1 with its source-gate voltage across the rppd xr1, and the follower xm2) had no dominant pole. Its loop crosses unity gain near 2 Grad/s while the pole at ra sits near 200 Mrad/s, so the core rang, lost its operating point and ended the run with 'timestep too small'. A 0.3 pF cap_cmim from rb to vdda now sets the dominant pole.
+
+## npn13G2 thermal node stalled the transient
+
+The vdda ramp stopped at a diode-connected npn13G2 carrying almost no current. Every npn13G2 instance now has selft=0. At these microampere currents self-heating is negligible.
+
+## ok rose at 1.5 V during the vdda ramp
+
+The first supply check compared a resistor current against a copy of the core current and trusted weak long-channel pull-ups (W 0.5 um, L 200 um) to hold its nodes while the core was off. During the ramp the channel charge of those devices pulled their drains below ground, ci floated up, and ok followed vdda from about 1.5 V. The start-up flag su is now pulled up by a copy of the supply-check current, which flows from about 0.8 V of vdda, and ok needs su low. ok now rises at 2.63 V at tt, 2.73 V at ss_cold and 2.48 V at ff_hot.
+
+## Bias drew 34 uA when powered down
+
+ci floated to mid-rail with pd high and the inverter behind it conducted. ci is now pulled to vss while pd is high, and the bias draws 5 nA.
+
+## Second stage recovered slowly from 400 mV
+
+After 400 mV the push-pull outputs s2a and s2b sat near vdda and 2 V below it, and the 200 kohm loads with about 35 fF took 30 ns to bring them back, so the delay at 0.8 mV was 31 ns at tt. The loads are now 100 kohm, the devices on s2a and s2b are smaller, and diode-connected PMOS clamp each output within about one threshold of vdda. The delay fell to 13 ns at tt.
+
+## Trim DAC reference took 10 us to settle
+
+151 units of W 0.5 um, L 40 um hold about 5 pF on the unit gate vg, and the 0.5 uA reference slewed it at 0.1 V/us after power-up. A calibration started 2 us after ok would have searched with the unit current far from its final value. The units are now W 0.3 um, L 15 um, and the reference is 2 uA into 112 units, which also shortens the final time constant. A start-up boost pulls vg down while eight sense units carry less than about 60% of their current. The sense units' own channel charge delays the boost's release, so vg overshoots by about 0.3 V and recovers on the diode units. vg is within 2 mV (1.5% of the unit current) 1.3 to 1.8 us after pd falls, against about 0.4 us for ok.
+
+## Starved latch node collapsed and slowed the next decision
+
+With 400 mV of overdrive the cross-coupled units of the starved side pull its latch node to about 0.1 V and saturate. The en-low pulse at the core lasts about 4 ns, which was not enough to bring the common mode of the equalized latch nodes back, and the first ns after release still carried the old decision. The delay was 20 ns at ss_cold. The clamp followers xcta and xctb now hold a starved node about 0.2 V under its rest level. Their gate bias vcat is one NMOS Vgs over a unit carrying an eighth of the rest current, so they carry tens of nA at balance. The delay is now 15 ns at ss_cold.
+
+## Offset before trim was 3.4 mV
+
+With 52 mV on each unit's emitter resistor the 12-seed offset sigma at tt was 3.4 mV, against 3.5 mV planned. The load units dominate, because the kit gives each npn13G2 a 10% spread on Is whatever its size. The emitter resistors were lengthened to about 80 mV. The final core gives a sigma of 1.9 mV over 36 seeds at tt, with a largest offset of 4.2 mV, and the trip points of up and down DC sweeps agree in every seed.
+
+## npn13G2 Vce reached 1.33 V at ss_cold
+
+A stage-2 unit that is switched off lets its cascode's source rise to about vcasn less one threshold. The vcasn reference NMOS was widened from 1 um to 4 um, which lowers vcasn by about 0.1 V. The highest Vce over the comp bench is now 1.0 to 1.1 V.
+
+## Every trim code needed a fresh operating point
+
+The first trimdac bench swept each code separately, and each sweep began with gmin stepping. A single sweep that walks all codes still fell back to gmin stepping at almost every code change, because each steering cell held a CMOS inverter whose output jumps by vdda between two sweep points. The steering cells are now a PMOS pair, one side at vbc and the other at the trim bit, so no internal node jumps. Weak keepers hold the output latch in its decided state, so the held state no longer flips in a DC sweep either. The bench takes 25 to 80 s.
+
+## Output latch took the wrong rail at reltol 1e-3
+
+With reltol raised to 1e-3 and 0.25 ns steps, the output latch resolved the small-overdrive cases the wrong way at tt although thp and thn were 98 mV apart the right way. The latch regenerated in about 0.3 ns, within two time steps, and the integration overshot to the other side. With 50 ps steps the same run decided correctly. The latch devices are now 1 um long and its tail 2 um long, so the input pair acts for about 1 ns and regeneration takes about 2 ns, which the default steps follow. The comp bench decides every case at all three corners.
+
+## First decision after power-up took the wrong rail at ff_hot
+
+The comp bench powers up with en already high and 400 mV on the input. At ff_hot the enable delay ended 276 ns after pd fell, while vcasn was still rising, so the push-pull stage had no output and the latch resolved the wrong way. No fix was made in the core. The engine holds en low until ok, which rises only once the bias is within 10%, and the bench now requires a decision there but not its sign.
+
+## Transient after the trip sweep started from NaN
+
+In the comp bench the transient that followed the DC trip sweep failed at its operating point with NaN on every node. The trip point now goes into the deck as a parameter with alterparam, and reset clears the circuit before the transient.
+
+## Bias bench operating point failed at ss_cold
+
+With lsdown loading ok, the operating point of the bias bench did not converge at ss_cold, through gmin and source stepping alike. The bench sets rshunt to 1 Tohm, which draws a few pA per node.
