@@ -16,7 +16,8 @@ xupd pd1 pd pdb vdd vdda 0 lsup
 
 xbias pd ok vbp vbc vcasn vdda 0 bias
 
-* loads: a tail-sized mirror leg, the other core sources and the cascode gates
+* loads: a tail-sized mirror leg, the other core sources, the cascode gates
+* and the decoupling that the core puts on vbp, vbc and vcasn
 xlp leg1 vbp vdda vdda sg13_hv_pmos w=20u l=4u ng=4
 xlc leg2 vbc leg1 vdda sg13_hv_pmos w=40u l=1u ng=4
 vleg leg2 leg3 0
@@ -25,6 +26,9 @@ xop other1 vbp vdda vdda sg13_hv_pmos w=8u l=4u
 xoc other2 vbc other1 vdda sg13_hv_pmos w=16u l=1u
 xrother other2 0 0 rppd w=1u l=200u
 xcn vcasn 0 cap_cmim w=4u l=4u
+xdcn vcasn 0 cap_cmim w=11.5u l=11.5u
+xdbp vbp vdda cap_cmim w=8u l=8u
+xdbc vbc vdda cap_cmim w=8u l=8u
 xdo ok ok1 vdd 0 lsdown
 
 * A 1 Tohm shunt on every node lets the operating point converge at ss_cold,
