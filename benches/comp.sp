@@ -68,7 +68,7 @@ save v(outp) v(outn) v(vdda) v(xcore.xcmp.thp) v(xcore.xcmp.thn) v(xcore.xcmp.rd
 + v(xcore.xcmp.xxa1.e) v(xcore.xcmp.xxa2.e) v(xcore.xcmp.xxa3.e)
 + v(xcore.xcmp.xxb1.e) v(xcore.xcmp.xxb2.e) v(xcore.xcmp.xxb3.e)
 + v(xcore.xcmp.xpa1.e) v(xcore.xcmp.xpa2.e) v(xcore.xcmp.xpb1.e) v(xcore.xcmp.xpb2.e)
-+ v(xcore.xcmp.xua.e) v(xcore.xcmp.xub.e)
++ v(xcore.xcmp.xua.e) v(xcore.xcmp.xub.e) v(xcore.xcmp.nrep) v(xcore.xcmp.xcr_q.e)
 tran 0.25n 1300n
 let dth = v(xcore.xcmp.thp) - v(xcore.xcmp.thn)
 
@@ -159,6 +159,7 @@ let vce = max(vce, v(xcore.xcmp.cpb) - v(xcore.xcmp.xpb1.e))
 let vce = max(vce, v(xcore.xcmp.cpb) - v(xcore.xcmp.xpb2.e))
 let vce = max(vce, v(xcore.xcmp.cua) - v(xcore.xcmp.xua.e))
 let vce = max(vce, v(xcore.xcmp.cub) - v(xcore.xcmp.xub.e))
+let vce = max(vce, v(xcore.xcmp.nrep) - v(xcore.xcmp.xcr_q.e))
 let vce_max_v = vecmax(vce)
 print vce_max_v
 .endc

@@ -36,11 +36,11 @@ With 52 mV on each unit's emitter resistor the 12-seed offset sigma at tt was 3.
 
 ## npn13G2 Vce reached 1.33 V at ss_cold
 
-A stage-2 unit that is switched off lets its cascode's source rise to about vcasn less one threshold. The vcasn reference NMOS was widened from 1 um to 4 um, which lowers vcasn by about 0.1 V. The highest Vce over the comp bench is now 1.0 to 1.1 V.
+A stage-2 unit that is switched off lets its cascode's source rise to about vcasn less one threshold. The vcasn reference NMOS was widened from 1 um to 4 um, which lowers vcasn by about 0.1 V. The highest Vce over the comp bench is now 0.84 to 1.03 V.
 
 ## Every trim code needed a fresh operating point
 
-The first trimdac bench swept each code separately, and each sweep began with gmin stepping. A single sweep that walks all codes still fell back to gmin stepping at almost every code change, because each steering cell held a CMOS inverter whose output jumps by vdda between two sweep points. The steering cells are now a PMOS pair, one side at vbc and the other at the trim bit, so no internal node jumps. Weak keepers hold the output latch in its decided state, so the held state no longer flips in a DC sweep either. The bench takes 25 to 80 s.
+The first trimdac bench swept each code separately, and each sweep began with gmin stepping. A single sweep that walks all codes still fell back to gmin stepping at almost every code change, because each steering cell held a CMOS inverter whose output jumps by vdda between two sweep points. The steering cells are now a PMOS pair, one side at vbc and the other at the trim bit, so no internal node jumps. Weak keepers hold the output latch in its decided state, so the held state no longer flips in a DC sweep either. The bench takes 30 to 95 s of CPU.
 
 ## Output latch took the wrong rail at reltol 1e-3
 
