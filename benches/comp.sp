@@ -59,7 +59,7 @@ alterparam tripv = $&trip
 reset
 
 * transient
-save v(outp) v(outn) v(vdda) v(xcore.xcmp.thp) v(xcore.xcmp.thn) v(xcore.xcmp.rdy)
+save i(vsup) v(outp) v(outn) v(vdda) v(xcore.xcmp.thp) v(xcore.xcmp.thn) v(xcore.xcmp.rdy)
 + v(xcore.lata) v(xcore.latb) v(xcore.xcmp.cxa) v(xcore.xcmp.cxb)
 + v(xcore.xcmp.cpa) v(xcore.xcmp.cpb) v(xcore.xcmp.cua) v(xcore.xcmp.cub)
 + v(xcore.xbias.cs2)
@@ -92,6 +92,11 @@ meas tran tr8 when v(xcore.xcmp.rdy)=1.5 rise=1 from=700n
 let enable_ns = (tr2 - 105.05n) * 1e9
 let powerup_ns = (tr8 - 800.05n) * 1e9
 print enable_ns powerup_ns
+
+* supply current while the +0.8 mV decision is held
+meas tran isup avg i(vsup) from=370n to=395n
+let idle_ua = -isup * 1e6
+print idle_ua
 let outmax = max(v(outp), v(outn))
 meas tran l1 max outmax from=10.1n to=tr1
 meas tran l2 max outmax from=105.1n to=tr2

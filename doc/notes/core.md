@@ -42,6 +42,10 @@ A stage-2 unit that is switched off lets its cascode's source rise to about vcas
 
 The first trimdac bench swept each code separately, and each sweep began with gmin stepping. A single sweep that walks all codes still fell back to gmin stepping at almost every code change, because each steering cell held a CMOS inverter whose output jumps by vdda between two sweep points. The steering cells are now a PMOS pair, one side at vbc and the other at the trim bit, so no internal node jumps. Weak keepers hold the output latch in its decided state, so the held state no longer flips in a DC sweep either. The bench takes 30 to 95 s of CPU.
 
+## Enable-delay detector drew 60 uA at every decision
+
+The ramp rises at about 25 mV/ns, and a minimum-size inverter detected it. While the ramp crossed the inverter's threshold and crept on towards vdda, the inverter conducted up to 60 uA for about 50 ns at every decision, which at ten decisions per conversion and 1 MS/s would cost about 100 uW. The detector is now a long, narrow inverter (PMOS 0.3 um by 3 um, NMOS 0.3 um by 6 um) that conducts about 2 uA at its threshold, and xsn snaps the ramp to vdda once the detector has switched. The ramp capacitor was cut to 1.8 um by 1.8 um to make up for the detector's gate capacitance. The supply current while a decision is held is now 59 uA at tt.
+
 ## Output latch took the wrong rail at reltol 1e-3
 
 With reltol raised to 1e-3 and 0.25 ns steps, the output latch resolved the small-overdrive cases the wrong way at tt although thp and thn were 98 mV apart the right way. The latch regenerated in about 0.3 ns, within two time steps, and the integration overshot to the other side. With 50 ps steps the same run decided correctly. The latch devices are now 1 um long and its tail 2 um long, so the input pair acts for about 1 ns and regeneration takes about 2 ns, which the default steps follow. The comp bench decides every case at all three corners.
