@@ -7,7 +7,7 @@ vvdd vdd 0 {vdd}
 vvdda vdda 0 {vdda}
 
 * reset, enable and six clk edges
-* The clock stops at 3 us, so no conversion follows the search. From 5 us the
+* The clock stops at 3 us, so no conversion follows the search. From 3.5 us the
 * comparator's en comes from a steady 120 ns pulse train instead of the engine,
 * which gives one decision every 120 ns while the input ramps.
 vrst rst_n 0 pwl(0 0 0.05u 0 0.051u {vdd})
@@ -15,22 +15,22 @@ ven en 0 pwl(0 0 0.1u 0 0.101u {vdd})
 vclk clk 0 pwl(0 0 0.5u 0 0.501u {vdd} 0.75u {vdd} 0.751u 0 1u 0 1.001u {vdd} 1.25u {vdd} 1.251u 0
 + 1.5u 0 1.501u {vdd} 1.75u {vdd} 1.751u 0 2u 0 2.001u {vdd} 2.25u {vdd} 2.251u 0
 + 2.5u 0 2.501u {vdd} 2.75u {vdd} 2.751u 0 3u 0 3.001u {vdd} 3.25u {vdd} 3.251u 0)
-vfree free 0 pwl(0 0 5u 0 5.001u 1)
-vstrobe strobe 0 pulse(0 {vdd} 5u 0.1n 0.1n 100n 120n)
+vfree free 0 pwl(0 0 3.5u 0 3.501u 1)
+vstrobe strobe 0 pulse(0 {vdd} 3.5u 0.1n 0.1n 100n 120n)
 bgo go_f 0 v = v(free) > 0.5 ? v(strobe) : v(go)
 
 * input: both sides at vcm through the top-plate switches during the search,
 * then slow ramps of the difference, at the found code and then at code 64
-vramp ramp 0 pwl(0u 0m 5u 0m 5.001u -2m 8u 2m 11u -2m 11.2u -20m 14.2u 20m)
-vinp inp_source 0 pwl(0u 0.4 5u 0.4 5.001u 0.399 8u 0.401 11u 0.399 11.2u 0.39 14.2u 0.41)
-vinn inn_source 0 pwl(0u 0.4 5u 0.4 5.001u 0.401 8u 0.399 11u 0.401 11.2u 0.41 14.2u 0.39)
+vramp ramp 0 pwl(0u 0m 3.5u 0m 3.501u -2m 6.5u 2m 9.5u -2m 9.7u -20m 11.7u 20m)
+vinp inp_source 0 pwl(0u 0.4 3.5u 0.4 3.501u 0.399 6.5u 0.401 9.5u 0.399 9.7u 0.39 11.7u 0.41)
+vinn inn_source 0 pwl(0u 0.4 3.5u 0.4 3.501u 0.401 6.5u 0.399 9.5u 0.401 9.7u 0.41 11.7u 0.39)
 xswp vinp vdda inp_source 0 sg13_hv_nmos w=10u l=0.45u ng=3
 xswn vinn vdda inn_source 0 sg13_hv_nmos w=10u l=0.45u ng=3
 xcdp vinp 0 cap_cmim w=65u l=65u
 xcdn vinn 0 cap_cmim w=65u l=65u
 
-* trim code: the engine's, or code 64 from 11 us
-vforce force 0 pwl(0 0 11u 0 11.001u 1)
+* trim code: the engine's, or code 64 from 9.5 us
+vforce force 0 pwl(0 0 9.5u 0 9.501u 1)
 btf0 tf0 0 v = v(force) > 0.5 ? 0 : v(t0)
 btf1 tf1 0 v = v(force) > 0.5 ? 0 : v(t1)
 btf2 tf2 0 v = v(force) > 0.5 ? 0 : v(t2)
@@ -72,7 +72,7 @@ xeng clk en rst_n ok cmp_p cmp_n pd go sample cal d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 
 .save v(en) v(cal_done) v(free) v(force) v(ramp) v(cmp_p) v(cmp_n) v(vinp) v(vinn)
 .save v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6)
 
-.tran 0.5n 14.2u 0 5n
+.tran 0.5n 11.7u 0 5n
 
 .control
 run

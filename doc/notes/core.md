@@ -61,3 +61,7 @@ In the comp bench the transient that followed the DC trip sweep failed at its op
 ## Bias bench operating point failed at ss_cold
 
 With lsdown loading ok, the operating point of the bias bench did not converge at ss_cold, through gmin and source stepping alike. The bench sets rshunt to 1 Tohm, which draws a few pA per node.
+
+## Diode npn13G2 of vcasn stopped the converter benches
+
+At reltol = 1e-3 the adc and trim benches stopped with 'timestep too small' in xcs_q, the diode-connected npn13G2 that sets vcasn, near the end of a conversion. Decoupling vcasn with 0.2 pF did not cure it. xcs_q now has an rppd in its emitter like the comparator's units, which carry the same edges and never stopped a run. This also lifts vcasn by about 45 mV, which leaves the unit collectors near their base level.
