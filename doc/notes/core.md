@@ -36,7 +36,7 @@ With 52 mV on each unit's emitter resistor the 12-seed offset sigma at tt was 3.
 
 ## npn13G2 Vce reached 1.33 V at ss_cold
 
-A stage-2 unit that is switched off lets its cascode's source rise to about vcasn less one threshold. The vcasn reference NMOS was widened from 1 um to 4 um, which lowers vcasn by about 0.1 V. The highest Vce over the comp bench is now 0.84 to 1.03 V.
+A stage-2 unit that is switched off lets its cascode's source rise to about vcasn less one threshold. The vcasn reference NMOS was widened from 1 um to 4 um, which lowers vcasn by about 0.1 V. The highest Vce over the comp bench is now 0.89 to 1.07 V, with the vcasn reference degenerated as noted below.
 
 ## Every trim code needed a fresh operating point
 
