@@ -13,3 +13,7 @@ At reltol = 1e-4 the adc bench had not reached its end after 30 minutes at tt. D
 ## Behavioural input sources stopped the trim bench
 
 One trim seed stopped with 'timestep too small' at the branch of the B-source that formed the negative input. The two inputs are now plain PWL sources typed out from the same ramp.
+
+## npn13G2 instances stopped runs at reltol 1e-3
+
+With reltol = 1e-3 one trim seed at ss_cold stopped with 'timestep too small' in the vcasn reference npn13G2 at 1.18 us, and other seeds in a comparator unit. The same deck ran through with abstol = 1e-10 and chgtol = 1e-13, while rshunt = 1e12, gmin = 1e-11 and trapezoidal integration each still stopped. abstol of 100 pA is under 1% of the 17 nA trim unit current, so it moves a trip point by far less than a trim step.
