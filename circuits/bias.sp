@@ -49,8 +49,7 @@ xpd_q vbc pdb vdda vdda sg13_hv_pmos w=0.5u l=0.45u $ power-down switch
 xcs_p cs1 vbp vdda vdda sg13_hv_pmos w=1u l=4u $ half a unit, 1 uA
 xcs_c vcasn vbc cs1 vdda sg13_hv_pmos w=2u l=1u $ cascode at the source density
 xcs_n vcasn vcasn cs2 vss sg13_hv_nmos w=4u l=1u $ wide, keeps vcasn low
-xcs_q cs2 cs2 cse vss npn13G2 Nx=1 selft=0 $ Vbe reference for the collectors
-xcs_r cse vss vss rppd w=0.5u l=87u $ degenerated like the comparator's units, about 45 mV at 1 uA
+xcs_q cs2 cs2 vss vss npn13G2 Nx=1 selft=0 $ Vbe reference for the collectors
 xpd_n vcasn pd vss vss sg13_hv_nmos w=0.5u l=0.45u $ power-down switch
 
 * output-current check

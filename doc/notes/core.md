@@ -36,7 +36,7 @@ With 52 mV on each unit's emitter resistor the 12-seed offset sigma at tt was 3.
 
 ## npn13G2 Vce reached 1.33 V at ss_cold
 
-A stage-2 unit that is switched off lets its cascode's source rise to about vcasn less one threshold. The vcasn reference NMOS was widened from 1 um to 4 um, which lowers vcasn by about 0.1 V. The highest Vce over the comp bench is now 0.89 to 1.07 V, with the vcasn reference degenerated as noted below.
+A stage-2 unit that is switched off lets its cascode's source rise to about vcasn less one threshold. The vcasn reference NMOS was widened from 1 um to 4 um, which lowers vcasn by about 0.1 V. The highest Vce over the comp bench is now 0.89 to 1.07 V.
 
 ## Every trim code needed a fresh operating point
 
@@ -64,4 +64,4 @@ With lsdown loading ok, the operating point of the bias bench did not converge a
 
 ## Diode npn13G2 of vcasn stopped the converter benches
 
-At reltol = 1e-3 the adc and trim benches stopped with 'timestep too small' in xcs_q, the diode-connected npn13G2 that sets vcasn, near the end of a conversion. Decoupling vcasn with 0.2 pF did not cure it. xcs_q now has an rppd in its emitter like the comparator's units, which carry the same edges and never stopped a run. This also lifts vcasn by about 45 mV, which leaves the unit collectors near their base level.
+At reltol = 1e-3 the adc and trim benches stopped with 'timestep too small' in xcs_q, the diode-connected npn13G2 that sets vcasn. An rppd in its emitter, like the comparator's units, made it worse: ten of fifteen trim runs then stopped during calibration, and one tt seed that stopped at 1.52 us with the resistor ran through without it. The resistor was taken out again. The runs are kept going by the simulator tolerances instead (see the bench notes), and vcasn is decoupled by 0.2 pF in the core.
