@@ -16,4 +16,4 @@ One trim seed stopped with 'timestep too small' at the branch of the B-source th
 
 ## npn13G2 instances stopped runs at reltol 1e-3
 
-With reltol = 1e-3 one trim seed at ss_cold stopped with 'timestep too small' in the vcasn reference npn13G2 at 1.18 us, and other seeds in a comparator unit. The same deck, cut at 2 us, ran past that point with abstol = 1e-10 and chgtol = 1e-13, while rshunt = 1e12, gmin = 1e-11 and trapezoidal integration each still stopped. The looser tolerances also cut the time points of a trim run by more than half. abstol of 100 pA is under 1% of the 17 nA trim unit current, so it moves a trip point by far less than a trim step.
+With reltol = 1e-3 most trim seeds stopped during calibration with 'timestep too small' in a diode-connected npn13G2 (the vcasn reference xcs_q, a latch diode unit or the clamp replica), and the adc bench stopped at tt. rshunt = 1e12, gmin = 1e-11, trapezoidal integration, selft = 1 and an emitter resistor on xcs_q did not cure it. One tt seed that stopped at 1.15 us ran through to the end of the test window at reltol = 1e-4 with abstol = 1e-10 and chgtol = 1e-13, and took about as many time points as a plain reltol = 1e-3 run. Every simulation now uses these tolerances. abstol of 100 pA is under 1% of the 17 nA trim unit current, so it moves a trip point by far less than a trim step.
