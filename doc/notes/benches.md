@@ -8,7 +8,7 @@ The first trim bench read the trip point where the third stage's outputs thp and
 
 ## Converter benches ran past the time-out
 
-At reltol = 1e-4 the adc bench had not reached its end after 30 minutes at tt. During a conversion the median time step is about 20 ps, and each Newton iteration loads about a thousand PSP transistors. reltol was raised to the ngspice default of 1e-3, which halves the run time, and the benches now stop once the last conversion they need has ended (adc at 12.85 us, ripple at 10.9 us).
+At reltol = 1e-4 the adc bench had not reached its end after 30 minutes at tt. During a conversion the median time step is about 20 ps, and each Newton iteration loads about a thousand PSP transistors. reltol was first raised to the ngspice default of 1e-3, which halves the run time, and the benches now stop once the last conversion they need has ended (adc at 12.85 us, ripple at 10.9 us). reltol later went back to 1e-4 with looser absolute and charge tolerances, as the last note says.
 
 ## Behavioural input sources stopped the trim bench
 
