@@ -55,6 +55,7 @@ xcr_s cr1 vbp vdda vdda sg13_hv_pmos w=0.5u l=8u $ an eighth of a unit, 0.25 uA
 xcr_c vcat vbc cr1 vdda sg13_hv_pmos w=1u l=2u $ cascode at the source density
 xcr_n vcat vcat nrep vss sg13_hv_nmos w=1u l=1u $ Vgs replica of the clamps
 xcr_q nrep nrep vss cmp_unit $ unit at an eighth of its rest current
+xcr_k nrep vss cap_cmim w=6u l=6u $ about 55 fF, keeps the transient from stalling at the diode
 xcr_pd vcat pd vss vss sg13_hv_nmos w=0.5u l=0.45u $ holds vcat low in power-down
 xcta vdda vcat lata vss sg13_hv_nmos w=4u l=1u $ four times the replica density
 xctb vdda vcat latb vss sg13_hv_nmos w=4u l=1u $ matches xcta
