@@ -30,21 +30,25 @@ with ``signoff sim signoff/pipsar.toml comp --corner CORNER`` or as part of
        offset sigma with plain HBT loads, so about one run in ten clips the
        trim range.
      - serious
-     - Offset-setting HBTs are emitter-degenerated with kit resistors.
-     - ``trim`` offset_mv over 5 seeds at tt, ss_cold and ff_hot
+     - Every offset-setting HBT is a unit of one npn13G2 with its own rppd
+       emitter resistor of about 80 mV, repeated four and three times per
+       side. A 36-seed DC run at tt gave 1.9 mV sigma, largest 4.2 mV.
+     - ``trim`` offset_mv over 5 seeds at tt, ss_cold and ff_hot; the
+       30-seed make target is not built yet
    * - O3
      - Latch hysteresis under mismatch. A cross-coupled loop gain near one
        makes decisions depend on the previous bit.
      - serious
-     - Cross-coupled pair sized for a loop gain below one. The trim bench
-       reports hysteresis.
+     - Four diode units against three cross-coupled units per side, a loop
+       gain of 0.75 by count. The trim bench reports hysteresis.
      - ``trim`` hysteresis_mv over 5 seeds at each corner
    * - O4
      - A ripple edge flips a continuous-time output after valid, and the
        engine stores the other rail as the next bit.
      - serious
-     - Output latch in which the first rail wins and holds until en falls.
-       go rises only after valid has fallen.
+     - Output latch in which the first rail wins and holds until en falls,
+       with weak keepers. go rises only after valid has fallen. The comp
+       bench counted no wrong decision at any corner.
      - ``comp`` ripple edge while en is high; ``ripple`` bench
    * - O5, L5
      - Calibration sees the live input through the top-plate switches.
@@ -76,13 +80,18 @@ with ``signoff sim signoff/pipsar.toml comp --corner CORNER`` or as part of
    * - B1
      - The starved latch node needs 12 to 35 ns to recover from 400 mV.
      - serious
-     - Bleed current on each latch node.
+     - Bleed current on each latch node, clamp followers that hold a
+       starved node about 0.2 V under its rest level, and diode clamps on the
+       push-pull outputs. Delay 12.4, 15.3 and 10.2 ns at tt, ss_cold and
+       ff_hot on the schematic (``comp``).
      - ``comp`` delay_ns from 400 mV of the other sign at every corner
    * - B3
      - The trim step spreads by 1.58 over corners.
      - moderate
-     - Step centred at 0.42 mV at tt.
-     - ``trimdac`` at every corner
+     - Step 0.40, 0.33 and 0.49 mV and range 25.1, 20.7 and 30.6 mV at tt,
+       ss_cold and ff_hot on the schematic (``trimdac``). The crossings are
+       not run yet.
+     - ``trimdac`` at every corner; crossings listed in signoff/pending
    * - B4
      - The search starts before the bias settles.
      - serious
@@ -91,15 +100,16 @@ with ``signoff sim signoff/pipsar.toml comp --corner CORNER`` or as part of
    * - B5
      - CI time over the CPU limit.
      - moderate
-     - Trip points from ramps at the found code, and each bench's CPU time
-       recorded in the README.
+     - Not met. The converter benches take 15 to 25 minutes a run, and a
+       whole run takes about an hour on 8 cores. Each bench's CPU time is in
+       the README.
      - CI run time
    * - S1
      - Calibration can run on a half-risen vdda, and the wrong code stays.
      - serious
-     - ok also requires vdda above a threshold that gives the comparator
-       full headroom at every corner, and the engine calibrates again when
-       ok falls.
+     - ok also requires vdda above a threshold, which the bias bench put at
+       2.63, 2.73 and 2.48 V at tt, ss_cold and ff_hot, and ok falls again
+       below 2.59 to 2.78 V. The engine calibrates again when ok falls.
      - ``bias`` ok_vdda_v; a trim run during a slow vdda ramp is not built
        yet and is listed in signoff/pending
    * - S2
