@@ -62,7 +62,7 @@ reset
 save i(vsup) v(outp) v(outn) v(vdda) v(xcore.xcmp.thp) v(xcore.xcmp.thn) v(xcore.xcmp.rdy)
 + v(xcore.lata) v(xcore.latb) v(xcore.xcmp.cxa) v(xcore.xcmp.cxb)
 + v(xcore.xcmp.cpa) v(xcore.xcmp.cpb) v(xcore.xcmp.cua) v(xcore.xcmp.cub)
-+ v(xcore.xbias.cs2)
+
 + v(xcore.xcmp.xda1.e) v(xcore.xcmp.xda2.e) v(xcore.xcmp.xda3.e) v(xcore.xcmp.xda4.e)
 + v(xcore.xcmp.xdb1.e) v(xcore.xcmp.xdb2.e) v(xcore.xcmp.xdb3.e) v(xcore.xcmp.xdb4.e)
 + v(xcore.xcmp.xxa1.e) v(xcore.xcmp.xxa2.e) v(xcore.xcmp.xxa3.e)
@@ -143,8 +143,7 @@ let wrong_decisions = wrong
 print wrong_decisions
 
 * highest npn13G2 collector-emitter voltage over the whole run
-let vce = v(xcore.xbias.cs2)
-let vce = max(vce, v(xcore.lata) - v(xcore.xcmp.xda1.e))
+let vce = v(xcore.lata) - v(xcore.xcmp.xda1.e)
 let vce = max(vce, v(xcore.lata) - v(xcore.xcmp.xda2.e))
 let vce = max(vce, v(xcore.lata) - v(xcore.xcmp.xda3.e))
 let vce = max(vce, v(xcore.lata) - v(xcore.xcmp.xda4.e))

@@ -44,13 +44,12 @@ xpd_q vbc pdb vdda vdda sg13_hv_pmos w=0.5u l=0.45u $ power-down switch
 * NMOS cascode bias
 * selft=0 on every npn13G2: at microamperes self-heating is negligible, and the
 * kit's thermal node stalls the transient at low current.
-* vcasn sits one npn13G2 Vbe plus one NMOS Vgs up, so every cascoded collector
+* vcasn sits two NMOS Vgs up, so every cascoded collector
 * rests near one Vbe.
 xcs_p cs1 vbp vdda vdda sg13_hv_pmos w=1u l=4u $ half a unit, 1 uA
 xcs_c vcasn vbc cs1 vdda sg13_hv_pmos w=2u l=1u $ cascode at the source density
 xcs_n vcasn vcasn cs2 vss sg13_hv_nmos w=4u l=1u $ wide, keeps vcasn low
-xcs_q cs2 cs2 vss vss npn13G2 Nx=1 selft=0 $ Vbe reference for the collectors
-xcs_k cs2 vss cap_cmim w=6u l=6u $ about 55 fF, keeps the transient from stalling at the diode
+xcs_q cs2 cs2 vss vss sg13_hv_nmos w=1u l=4u $ diode in place of an npn13G2, whose diode stalled the transient
 xpd_n vcasn pd vss vss sg13_hv_nmos w=0.5u l=0.45u $ power-down switch
 
 * output-current check

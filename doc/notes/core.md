@@ -64,4 +64,4 @@ With lsdown loading ok, the operating point of the bias bench did not converge a
 
 ## Diode npn13G2 of vcasn stopped the converter benches
 
-At reltol = 1e-3 the adc and trim benches stopped with 'timestep too small' in xcs_q, the diode-connected npn13G2 that sets vcasn. An rppd in its emitter, like the comparator's units, made it worse: ten of fifteen trim runs then stopped during calibration, and one tt seed that stopped at 1.52 us with the resistor ran through without it. The resistor was taken out again. vcasn is decoupled by 0.2 pF in the core. At reltol = 1e-4 three of fifteen trim runs still stopped in xcs_q, one of them at 1.16 us. That seed ran through with a 55 fF cap_cmim from cs2, the node between xcs_q and its NMOS diode, to vss. The same cap now sits on nrep, the matching node of the clamp replica in the comparator.
+At reltol = 1e-3 the adc and trim benches stopped with 'timestep too small' in xcs_q, the diode-connected npn13G2 that sets vcasn. An rppd in its emitter, like the comparator's units, made it worse: ten of fifteen trim runs then stopped during calibration, and one tt seed that stopped at 1.52 us with the resistor ran through without it. The resistor was taken out again. vcasn is decoupled by 0.2 pF in the core. At reltol = 1e-4 three of fifteen trim runs still stopped in xcs_q, and a 55 fF cap_cmim on its node cs2 cured one seed but not the next two. xcs_q is now an sg13_hv NMOS diode, so vcasn sits two NMOS Vgs up instead of one Vgs and one Vbe. A 55 fF cap_cmim sits on nrep, the matching node of the clamp replica in the comparator, which stopped a run once at reltol = 1e-3.
