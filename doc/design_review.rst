@@ -82,7 +82,7 @@ with ``signoff sim signoff/pipsar.toml comp --corner CORNER`` or as part of
      - serious
      - Bleed current on each latch node, clamp followers that hold a
        starved node about 0.2 V under its rest level, and diode clamps on the
-       push-pull outputs. Delay 12.4, 15.3 and 10.2 ns at tt, ss_cold and
+       push-pull outputs. Delay 12.5, 15.5 and 10.2 ns at tt, ss_cold and
        ff_hot on the schematic (``comp``).
      - ``comp`` delay_ns from 400 mV of the other sign at every corner
    * - B3
@@ -100,9 +100,9 @@ with ``signoff sim signoff/pipsar.toml comp --corner CORNER`` or as part of
    * - B5
      - CI time over the CPU limit.
      - moderate
-     - Not met. The converter benches take 15 to 25 minutes a run, and a
-       whole run takes about an hour on 8 cores. Each bench's CPU time is in
-       the README.
+     - Not met. The converter benches take 15 to 25 minutes a run, and the
+       spec check took 25 minutes on 8 cores, well over 200 CPU-minutes. Each
+       bench's CPU time is in the README.
      - CI run time
    * - S1
      - Calibration can run on a half-risen vdda, and the wrong code stays.

@@ -17,7 +17,23 @@ pipsar is a 10-bit, 1 MS/s asynchronous successive-approximation ADC macro for I
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet), simulated by `signoff run signoff/pipsar.toml` as `.ci/run` calls it on commit "Set vcasn from an NMOS diode stack". The model rows, the logic bench and the flow are not built yet.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| code error of eight DC inputs after calibration | at most 2 LSB | 0 | not measured | not measured |
+| first valid code after enable | at most 10 us | 3.92 | not measured | not measured |
+| power from both rails at 1 MS/s | at most 400 uW | 294 (274 simulated plus the 20 uW engine allowance; vref 9.5 uW beside it) | | |
+| mid-scale code shift under 20 mVpp, 10 MHz ripple | at most 1 LSB | 0 | not measured | not measured |
+| residual offset after trim, 5 seeds | at most 0.8 mV | 0.24 in the one seed that ran | no seed ran | 0.24 in the two seeds that ran |
+| comparator delay at 0.8 mV | at most 25 ns | 12.5 | 15.5 | 10.2 |
+| output level before the enable delay ends | at most 0.3 V | 0.15 mV | 0.17 mV | 0.12 mV |
+| highest npn13G2 Vce | at most 1.5 V | 1.18 | 1.21 | 1.13 |
+| largest trim step | at most 0.6 mV | 0.40 | 0.33 | 0.49 |
+| trim range about code 64 | at least 18 mV | 25.1 | 20.7 | 30.6 |
+| bias start-up to 5% | at most 1 us | 0.48 | 0.56 | 0.40 |
+
+"Not measured" means that the run stopped before it gave a figure. At ss_cold and ff_hot the adc and ripple runs stop in their operating point, and most trim seeds stop during the search, each with 'timestep too small' in a diode-connected npn13G2. These rows stand in `signoff/pending`. The bias bench puts the vdda threshold of ok at 2.63, 2.73 and 2.48 V at tt, ss_cold and ff_hot.
 
 ## Getting started
 
@@ -71,7 +87,16 @@ code changes only when the tenth decision is captured. ready rises on the next f
 
 Each row of the specification is printed by one bench. Every bench takes its supplies from the corner (`{vdd}` and `{vdda}`), drives the logic through the real engine where one is needed, and loads each block with its next stage.
 
-BENCH_TABLE
+| Bench | Deck | What it runs | Figures | CPU time of one run |
+|---|---|---|---|---|
+| adc | benches/adc.sp, benches/adc_post.py | pipsar_analog with the engine through d_cosim, inputs through 50 ohm, vref behind 10 ohm with 100 nF, a full-scale 490 kHz sine until calibration ends, then the centres of codes 32, 169, 306, 443, 580, 717, 854 and 991 in turn at 1 MS/s | code_error_lsb, first_code_us, power_uw (with the 20 uW engine allowance from vdd added), vref_power_uw | about 20 to 25 minutes |
+| ripple | benches/ripple.sp, benches/ripple_post.py | the same converter at the centre of code 512, three conversions on a quiet vdda, then one at each of three phases of a 20 mVpp, 10 MHz square ripple with 2 ns edges | code_shift_lsb, quiet_code | about 15 to 20 minutes |
+| trim | benches/trim.sp, benches/trim_post.py | core with level shifters and the engine, both inputs from vcm through the top-plate switch and loaded by 6.3 pF, the engine's search, then one decision every 120 ns while the input ramps up and down at the found code and up at code 64 | residual_mv, offset_mv, hysteresis_mv, trim_code | about 3 to 8 minutes |
+| comp | benches/comp.sp | core, 400 mV to 0.8 mV steps both ways with a 5 ns en-low pulse, 0 V and 50 uV, a vdda step while en is high, power-up and power-down with an overdrive | delay_ns, null_leak_v, vce_max_v | about 1 minute |
+| trimdac | benches/trimdac.sp | core at DC, trip point at each of the 128 trim codes | step_mv, range_mv | 0.5 to 1.5 minutes |
+| bias | benches/bias.sp | power-up from pd, and a 10 us ramp of vdda | startup_us, ok_vdda_v | 4 seconds |
+
+The trim bench runs five fixed mismatch seeds at each corner, every other bench one run at each corner. The run times were read from runs on this machine with other simulations running beside them, so they are rough. In the last `signoff run` the spec check took 25 minutes on 8 cores, and the planted fault adds one more adc run at tt. That is near the plan's budget of 30 minutes on 8 cores, but the converter runs alone are far over its 200 CPU-minutes, so a 2-core machine may not finish within the 2 hours that CI allows.
 
 ## Open items
 
