@@ -69,23 +69,13 @@ def measure(path, vdd):
     return worst, first
 
 
-def main(arguments):
-    try:
-        vdd = trace.vdd_from_environment()
-        if arguments:
-            path = arguments[0]
-        elif os.environ.get("SIGNOFF_DIR"):
-            path = os.path.join(os.environ["SIGNOFF_DIR"], TRACE_FILE)
-        else:
-            raise trace.TraceError("SIGNOFF_DIR is not set and no trace was named")
-        worst, first = measure(path, vdd)
-    except trace.TraceError as error:
-        print(f"adc_post: {error}", file=sys.stderr)
-        return 1
-    print(f"code_error_lsb = {worst}")
-    print(f"first_code_us = {first:.4f}")
-    return 0
+def figures(path, vdd):
+    worst, first = measure(path, vdd)
+    return [("code_error_lsb", worst), ("first_code_us", f"{first:.4f}")]
 
+
+def main(arguments):
+    return trace.run_post("adc_post", TRACE_FILE, figures, arguments)
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv[1:]))

@@ -66,23 +66,13 @@ def measure(path, vdd):
     return reference, shift
 
 
-def main(arguments):
-    try:
-        vdd = trace.vdd_from_environment()
-        if arguments:
-            path = arguments[0]
-        elif os.environ.get("SIGNOFF_DIR"):
-            path = os.path.join(os.environ["SIGNOFF_DIR"], TRACE_FILE)
-        else:
-            raise trace.TraceError("SIGNOFF_DIR is not set and no trace was named")
-        reference, shift = measure(path, vdd)
-    except trace.TraceError as error:
-        print(f"ripple_post: {error}", file=sys.stderr)
-        return 1
-    print(f"quiet_code = {reference}")
-    print(f"code_shift_lsb = {shift}")
-    return 0
+def figures(path, vdd):
+    reference, shift = measure(path, vdd)
+    return [("quiet_code", reference), ("code_shift_lsb", shift)]
 
+
+def main(arguments):
+    return trace.run_post("ripple_post", TRACE_FILE, figures, arguments)
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv[1:]))

@@ -2,6 +2,7 @@
 
 import math
 import os
+import sys
 
 import numpy as np
 
@@ -94,3 +95,22 @@ def vdd_from_environment():
     if not math.isfinite(vdd) or vdd <= 0:
         raise TraceError(f"SIGNOFF_VDD is {text!r}, not a voltage")
     return vdd
+
+
+def run_post(name, trace_file, measure, arguments):
+    """Run a post script's measurement on its trace and print its figures, or fail."""
+    try:
+        vdd = vdd_from_environment()
+        if arguments:
+            path = arguments[0]
+        elif os.environ.get("SIGNOFF_DIR"):
+            path = os.path.join(os.environ["SIGNOFF_DIR"], trace_file)
+        else:
+            raise TraceError("SIGNOFF_DIR is not set and no trace was named")
+        figures = measure(path, vdd)
+    except TraceError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    for figure, value in figures:
+        print(f"{figure} = {value}")
+    return 0

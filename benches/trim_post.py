@@ -71,25 +71,14 @@ def measure(path, vdd):
     return code, before * 1e3, abs(up + down) / 2 * 1e3, (up - down) * 1e3
 
 
-def main(arguments):
-    try:
-        vdd = trace.vdd_from_environment()
-        if arguments:
-            path = arguments[0]
-        elif os.environ.get("SIGNOFF_DIR"):
-            path = os.path.join(os.environ["SIGNOFF_DIR"], TRACE_FILE)
-        else:
-            raise trace.TraceError("SIGNOFF_DIR is not set and no trace was named")
-        code, offset, residual, hysteresis = measure(path, vdd)
-    except trace.TraceError as error:
-        print(f"trim_post: {error}", file=sys.stderr)
-        return 1
-    print(f"trim_code = {code}")
-    print(f"offset_mv = {offset:.4f}")
-    print(f"residual_mv = {residual:.4f}")
-    print(f"hysteresis_mv = {hysteresis:.4f}")
-    return 0
+def figures(path, vdd):
+    code, offset, residual, hysteresis = measure(path, vdd)
+    return [("trim_code", code), ("offset_mv", f"{offset:.4f}"), ("residual_mv", f"{residual:.4f}"),
+            ("hysteresis_mv", f"{hysteresis:.4f}")]
 
+
+def main(arguments):
+    return trace.run_post("trim_post", TRACE_FILE, figures, arguments)
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv[1:]))
