@@ -13,8 +13,6 @@ xwvcn vcasn vss cparasitic c=20f
 
 * bias decoupling
 * Hold vcasn, vbp and vbc against the edges that the latch cascodes couple in.
-* Without xdvcn the adc bench stopped with 'timestep too small' in the npn13G2
-* that sets vcasn, at the end of a conversion.
 xdvcn vcasn vss cap_cmim w=11.5u l=11.5u
 xdvbp vbp vdda cap_cmim w=8u l=8u
 xdvbc vbc vdda cap_cmim w=8u l=8u
