@@ -89,14 +89,14 @@ Each row of the specification is printed by one bench. Every bench takes its sup
 
 | Bench | Deck | What it runs | Figures | CPU time of one run |
 |---|---|---|---|---|
-| adc | benches/adc.sp, benches/adc_post.py | pipsar_analog with the engine through d_cosim, inputs through 50 ohm, vref behind 10 ohm with 100 nF, a full-scale 490 kHz sine until calibration ends, then the centres of codes 32, 169, 306, 443, 580, 717, 854 and 991 in turn at 1 MS/s | code_error_lsb, first_code_us, power_uw (with the 20 uW engine allowance from vdd added), vref_power_uw | about 20 to 25 minutes |
+| adc | benches/adc.sp, benches/adc_post.py | pipsar_analog with the engine through d_cosim, inputs through 50 ohm, vref behind 10 ohm with 100 nF, a full-scale 490 kHz sine until calibration ends, then the centres of codes 32, 169, 306, 443, 580, 717, 854 and 991 in turn at 1 MS/s | code_error_lsb, first_code_us, power_uw (with the 20 uW engine allowance from vdd added), vref_power_uw | about 20 to 25 minutes (more than 25 on the CI machine) |
 | ripple | benches/ripple.sp, benches/ripple_post.py | the same converter at the centre of code 512, three conversions on a quiet vdda, then one at each of three phases of a 20 mVpp, 10 MHz square ripple with 2 ns edges | code_shift_lsb, quiet_code | about 15 to 20 minutes |
 | trim | benches/trim.sp, benches/trim_post.py | core with level shifters and the engine, both inputs from vcm through the top-plate switch and loaded by 6.3 pF, the engine's search, then one decision every 120 ns while the input ramps up and down at the found code and up at code 64 | residual_mv, offset_mv, hysteresis_mv, trim_code | about 3 to 8 minutes |
 | comp | benches/comp.sp | core, 400 mV to 0.8 mV steps both ways with a 5 ns en-low pulse, 0 V and 50 uV, a vdda step while en is high, power-up and power-down with an overdrive | delay_ns, null_leak_v, vce_max_v | about 1 minute |
 | trimdac | benches/trimdac.sp | core at DC, trip point at each of the 128 trim codes | step_mv, range_mv | 0.5 to 1.5 minutes |
 | bias | benches/bias.sp | power-up from pd, and a 10 us ramp of vdda | startup_us, ok_vdda_v | 4 seconds |
 
-The trim bench runs five fixed mismatch seeds at each corner, every other bench one run at each corner. The run times were read from runs on this machine with other simulations running beside them, so they are rough. In the last `signoff run` the spec check took 25 minutes on 8 cores, and the planted fault adds one more adc run at tt. That is near the plan's budget of 30 minutes on 8 cores, but the converter runs alone are far over its 200 CPU-minutes, so a 2-core machine may not finish within the 2 hours that CI allows.
+The trim bench runs five fixed mismatch seeds at each corner, every other bench one run at each corner. The run times were read from runs on this machine with other simulations running beside them, so they are rough. In the last CI run the spec check and the fault check each stopped at the adc bench's former 25-minute time-out (about 1500 s each), so function_tt was not met there; the adc and ripple benches now have signoff's maximum of 30 minutes. CI then takes about an hour on 8 cores, twice the plan's budget of 30 minutes, and the converter runs alone are far over its 200 CPU-minutes; doc/notes/benches.md records what was found of the run time.
 
 ## Open items
 

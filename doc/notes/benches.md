@@ -17,3 +17,14 @@ One trim seed stopped with 'timestep too small' at the branch of the B-source th
 ## npn13G2 instances stopped runs at reltol 1e-3
 
 With reltol = 1e-3 most trim seeds stopped during calibration with 'timestep too small' in a diode-connected npn13G2 (the vcasn reference xcs_q, a latch diode unit or the clamp replica), and the adc bench stopped at tt. rshunt = 1e12, gmin = 1e-11, trapezoidal integration, selft = 1 and an emitter resistor on xcs_q did not cure it. One tt seed that stopped at 1.15 us ran through to the end of the test window at reltol = 1e-4 with abstol = 1e-10 and chgtol = 1e-13, and took about as many time points as a plain reltol = 1e-3 run. Every simulation now uses these tolerances. abstol of 100 pA is under 1% of the 17 nA trim unit current, so it moves a trip point by far less than a trim step.
+
+## Converter runs hit their time-out in CI
+
+The landing CI stopped both the spec check and the fault check at about 1500 s, the 25-minute time-out of the adc bench: the adc run at tt, which took 24 minutes on this machine beside other runs, did not end in time there, so function_tt failed and the fault, which reruns it, could catch nothing. The adc and ripple benches now have the 30-minute maximum. That is a stop-gap, not a fix: CI then takes about an hour on 8 cores, twice the plan's 30 minutes. Two causes of the run time were found and neither is mended yet:
+
+- ngspice lowers trtol from 7 to 1 whenever an XSPICE device is present ("Reducing trtol to 1 for xspice 'A' devices"), so with reltol = 1e-4 the truncation-error tolerance is ten times tighter than ngspice's own mixed-signal default. `set xtrtol=7` before `run` restores it; one adc run at tt with it stopped at 9.09 us with 'timestep too small', so it was not kept.
+- The kit's cap_cmim puts 55 mohm in series with each capacitor, so the 2048 unit capacitors of the cdac add 2048 internal nodes, each held by an 18 S conductance, to a matrix whose smallest conductances are near 1e-12 S.
+
+## 'Timestep too small' in the comparator's diode units, continued
+
+The trim seeds that stop do so at the moment a decision is made: in tt sample 1 the enable-delay ramp had reached 1.53 V and was snapping to vdda while lata and latb stood still, so the failing Newton iteration is not driven by a fast change at the diode units themselves. The message names the first npn13G2 whose own convergence test (predicted against computed branch currents, ngspice's vbicconv.c) fails while every node voltage has converged; the internal collector resistance of about 52 ohm makes that test demand about 20 nV across it. Tried on the stopping seeds, each run through to the end of the bench: vntol = 1e-5, abstol = 1e-9, abstol = 1e-8, itl4 = 100 and trapezoidal integration. None cured it; each moved the stop to another decision. Taking out the snap transistor, selft = 1, an ideal emitter resistor or 10 fF on the detector output each let tt sample 1 past its stop at 1.90 us in a 2.2 us run, which shows only that the stop moves with any change. In the adc bench at ff_hot, a .nodeset of the top plates and of lata and latb let the operating point through once (transient operating point after failed gmin and source stepping), and failed again with xtrtol = 7, so it was not kept either. The cause is still open and stays in signoff/pending.
