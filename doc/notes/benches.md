@@ -27,4 +27,4 @@ The landing CI stopped both the spec check and the fault check at about 1500 s, 
 
 ## 'Timestep too small' in the comparator's diode units, continued
 
-The trim seeds that stop do so at the moment a decision is made: in tt sample 1 the enable-delay ramp had reached 1.53 V and was snapping to vdda while lata and latb stood still, so the failing Newton iteration is not driven by a fast change at the diode units themselves. The message names the first npn13G2 whose own convergence test (predicted against computed branch currents, ngspice's vbicconv.c) fails while every node voltage has converged; the internal collector resistance of about 52 ohm makes that test demand about 20 nV across it. Tried on the stopping seeds, each run through to the end of the bench: vntol = 1e-5, abstol = 1e-9, abstol = 1e-8, itl4 = 100 and trapezoidal integration. None cured it; each moved the stop to another decision. Taking out the snap transistor, selft = 1, an ideal emitter resistor or 10 fF on the detector output each let tt sample 1 past its stop at 1.90 us in a 2.2 us run, which shows only that the stop moves with any change. In the adc bench at ff_hot, a .nodeset of the top plates and of lata and latb let the operating point through once (transient operating point after failed gmin and source stepping), and failed again with xtrtol = 7, so it was not kept either. The cause is still open and stays in signoff/pending.
+The trim seeds that stop do so at the moment a decision is made: in tt sample 1 the enable-delay ramp had reached 1.53 V and was snapping to vdda while lata and latb stood still, so the failing Newton iteration is not driven by a fast change at the diode units themselves. By ngspice's vbicconv.c, the message names the first npn13G2 whose own convergence test (predicted against computed branch currents) fails after the node voltages have passed theirs. Tried on the stopping seeds: vntol = 1e-5 (six seeds), abstol = 1e-9 and abstol = 1e-8 (four seeds each), each run to the end of the bench; itl4 = 100 and trapezoidal integration only on tt sample 1 up to 2.2 us (itl4 = 100 stopped at the same 1.90 us; trapezoidal integration got past it). None of the full-length runs cured it; each moved the stop to another decision. Since abstol = 1e-8 did not help, a current tolerance too tight for the internal collector resistance is not the cause. Taking out the snap transistor, selft = 1, an ideal emitter resistor or 10 fF on the detector output each let tt sample 1 past its stop at 1.90 us in a 2.2 us run, which shows only that the stop moves with any change. In the adc bench at ff_hot, a .nodeset of the top plates and of lata and latb let the operating point through once (transient operating point after failed gmin and source stepping), and failed again with xtrtol = 7, so it was not kept either. The cause is still open and stays in signoff/pending.
