@@ -13,7 +13,8 @@ ven en0 0 dc {vdd} pwl(0 0 10n 0 10.1n {vdd}
 + 300n {vdd} 300.1n 0 305n 0 305.1n {vdd}
 + 400n {vdd} 400.1n 0 405n 0 405.1n {vdd}
 + 500n {vdd} 500.1n 0 505n 0 505.1n {vdd}
-+ 600n {vdd} 600.1n 0 605n 0 605.1n {vdd})
++ 600n {vdd} 600.1n 0 605n 0 605.1n {vdd}
++ 1150n {vdd} 1150.1n 0 1151.5n 0 1151.6n {vdd})
 vpd pd0 0 dc 0 pwl(0 0 700n 0 700.1n {vdd} 800n {vdd} 800.1n 0)
 vtl tl0 0 0
 vth th0 0 {vdd}
@@ -89,9 +90,15 @@ meas tran tr5 when v(xcore.xcmp.rdy)=1.5 rise=1 from=405n
 meas tran tr6 when v(xcore.xcmp.rdy)=1.5 rise=1 from=505n
 meas tran tr7 when v(xcore.xcmp.rdy)=1.5 rise=1 from=605n
 meas tran tr8 when v(xcore.xcmp.rdy)=1.5 rise=1 from=700n
+meas tran tr9 when v(xcore.xcmp.rdy)=1.5 rise=1 from=1151.6n
 let enable_ns = (tr2 - 105.05n) * 1e9
 let powerup_ns = (tr8 - 800.05n) * 1e9
 print enable_ns powerup_ns
+
+* enable delay after a 1.5 ns en-low pulse, as short as the engine's go-low
+* pulse between bits: the one-shot must restart in full
+let enable_short_ns = (tr9 - 1151.55n) * 1e9
+print enable_short_ns
 
 * supply current while the +0.8 mV decision is held
 meas tran isup avg i(vsup) from=370n to=395n
@@ -106,7 +113,11 @@ meas tran l5 max outmax from=405.1n to=tr5
 meas tran l6 max outmax from=505.1n to=tr6
 meas tran l7 max outmax from=605.1n to=tr7
 meas tran l8 max outmax from=705n to=tr8
+* The engine raises go only once valid has fallen; this fixed pulse does not
+* wait, so the outputs are watched from 3.5 ns after it, once they have fallen.
+meas tran l9 max outmax from=1155n to=tr9
 let null_leak_v = max(max(max(l1, l2), max(l3, l4)), max(max(l5, l6), max(l7, l8)))
+let null_leak_v = max(null_leak_v, l9)
 print null_leak_v
 
 * decisions: rail levels at the end of each cycle and after the supply dip

@@ -103,8 +103,9 @@ xwtp thp vss cparasitic c=5f $ output wire
 xwtn thn vss cparasitic c=5f $ output wire
 
 * enable delay
-* A one-shot: rst discharges the ramp at once, and the ramp recharges from a
-* cascoded 0.5 uA source while en is high. The detector is long and narrow so
+* A one-shot: rst discharges the ramp at once and holds the detector output
+* high through xdl_r, and the ramp recharges from a cascoded 0.5 uA source
+* while en is high. The detector is long and narrow so
 * its crowbar current stays near 2 uA while the ramp passes its threshold, and
 * xsn snaps the ramp to vdda once it has switched.
 xrm_s rm1 vbp vdda vdda sg13_hv_pmos w=0.5u l=4u $ a quarter unit, 0.5 uA
@@ -114,6 +115,9 @@ xrm_r rmp rst vss vss sg13_hv_nmos w=1u l=0.45u $ discharges the ramp in 0.3 ns,
 xsn rmp dl1 vdda vdda sg13_hv_pmos w=0.3u l=1u $ weak snap to vdda
 xd1_p dl1 rmp vdda vdda sg13_hv_pmos w=0.3u l=3u $ starved detector, threshold near vdda/2
 xd1_n dl1 rmp vss vss sg13_hv_nmos w=0.3u l=6u $ starved detector, threshold near vdda/2
+xri_p rstb rst vdda vdda sg13_hv_pmos w=1u l=0.45u $ logic, minimum length
+xri_n rstb rst vss vss sg13_hv_nmos w=0.5u l=0.45u $ logic, minimum length
+xdl_r dl1 rstb vdda vdda sg13_hv_pmos w=1u l=0.45u $ holds dl1 high in reset: the starved xd1_p alone leaves it low after a short en-low pulse
 xrd_p1 rd1 dl1 vdda vdda sg13_hv_pmos w=2u l=0.45u $ NOR pull-up, doubled for the series pair
 xrd_p2 rdy rst rd1 vdda sg13_hv_pmos w=2u l=0.45u $ NOR pull-up, doubled for the series pair
 xrd_n1 rdy dl1 vss vss sg13_hv_nmos w=0.5u l=0.45u $ NOR pull-down

@@ -68,8 +68,13 @@ with ``signoff sim signoff/pipsar.toml comp --corner CORNER`` or as part of
      - A symmetric enable delay swallows the short go-low pulse between
        bits, so the previous bit passes.
      - serious
-     - The enable delay is a one-shot that en low resets within 1 ns.
-     - ``comp`` 5 ns en-low pulse between a 400 mV step and a 0.8 mV step
+     - The enable delay is a one-shot that en low resets within 1 ns. A
+       first cut restarted its ramp but not its detector output, so after
+       the engine's 1.5 ns go-low pulse the latch fired at once; xdl_r now
+       holds the detector output high during reset (doc/notes/core.md).
+     - ``comp`` 5 ns en-low pulse between a 400 mV step and a 0.8 mV step;
+       ``comp`` 1.5 ns en-low pulse, row enable_after_short_reset of
+       signoff/pipsar.toml
    * - L4
      - Calibration and reset assume both rails are up.
      - serious

@@ -65,3 +65,7 @@ With lsdown loading ok, the operating point of the bias bench did not converge a
 ## Diode npn13G2 of vcasn stopped the converter benches
 
 At reltol = 1e-3 the adc and trim benches stopped with 'timestep too small' in xcs_q, the diode-connected npn13G2 that sets vcasn. An rppd in its emitter, like the comparator's units, made it worse: ten of fifteen trim runs then stopped during calibration, and one tt seed that stopped at 1.52 us with the resistor ran through without it. The resistor was taken out again. vcasn is decoupled by 0.2 pF in the core. At reltol = 1e-4 three of fifteen trim runs still stopped in xcs_q, and a 55 fF cap_cmim on its node cs2 cured one seed but not the next two. xcs_q is now an sg13_hv NMOS diode, so vcasn sits two NMOS Vgs up instead of one Vgs and one Vbe. A 55 fF cap_cmim sits on nrep, the matching node of the clamp replica in the comparator, which stopped a run once at reltol = 1e-3.
+
+## Enable delay fired at once after a short reset
+
+Between bits the engine holds go low for only about 1.5 ns, since valid falls as soon as the latch resets. In a trim run at tt the ramp discharged within that pulse, but the starved detector (PMOS 0.3 um by 3 um) could not raise dl1 in time: the ramp's fall had kicked dl1 to about -1 V through the detector's gate capacitance, and dl1 was still near 0.3 V when rst fell. rdy, the NOR of dl1 and rst, then rose at once, and the output latch evaluated about 1 ns after go rose instead of after the enable delay. The comp bench missed it because its en-low pulses last 5 ns, long enough for dl1 to recover. An inverter now makes rstb, and a PMOS (xdl_r) holds dl1 at vdda while rst is high, so the one-shot restarts in full after any reset. The comp bench has a 1.5 ns en-low pulse, and the project's row enable_after_short_reset requires at least 45 ns of enable delay after it: 0.66 ns before the fix and 56 ns after it at tt (signoff sim comp --corner tt, schematic).
