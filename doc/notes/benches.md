@@ -28,3 +28,15 @@ The landing CI stopped both the spec check and the fault check at about 1500 s, 
 ## 'Timestep too small' in the comparator's diode units, continued
 
 The trim seeds that stop do so at the moment a decision is made: in tt sample 1 the enable-delay ramp had reached 1.53 V and was snapping to vdda while lata and latb stood still, so the failing Newton iteration is not driven by a fast change at the diode units themselves. By ngspice's vbicconv.c, the message names the first npn13G2 whose own convergence test (predicted against computed branch currents) fails after the node voltages have passed theirs. Tried on the stopping seeds: vntol = 1e-5 (six seeds), abstol = 1e-9 and abstol = 1e-8 (four seeds each), each run to the end of the bench; itl4 = 100 and trapezoidal integration only on tt sample 1 up to 2.2 us (itl4 = 100 stopped at the same 1.90 us; trapezoidal integration got past it). None of the full-length runs cured it; each moved the stop to another decision. Since abstol = 1e-8 did not help, a current tolerance too tight for the internal collector resistance is not the cause. Taking out the snap transistor, selft = 1, an ideal emitter resistor or 10 fF on the detector output each let tt sample 1 past its stop at 1.90 us in a 2.2 us run, which shows only that the stop moves with any change. In the adc bench at ff_hot, a .nodeset of the top plates and of lata and latb let the operating point through once (transient operating point after failed gmin and source stepping), and failed again with xtrtol = 7, so it was not kept either. The cause is still open and stays in signoff/pending.
+
+## Converter run time and the convergence stops, third round
+
+All runs here are hand reruns of signoff's run folders with the comparator fix of doc/notes/core.md ("Enable delay fired at once after a short reset") patched into cells.spice, each ngspice on one thread, eight cores shared by up to eleven runs. Nothing in this entry cured the stops; the tolerances stay as they were.
+
+- Where the time goes: a profile of the adc bench at tt (perf, first 0.8 us) puts about half the time in the PSP transistor model (psp103.osdi and its pow and log calls) and the matrix load at 40 of 54 s; the circuit has 10256 equations. The 32878 accepted time points of the full run sit mostly in bursts of about 250 points in the 15 ns around each decision, about 60 ps apart, and the 2 ns maximum step sets the rest.
+- The comparator fix makes each bit wait for the whole enable delay, which the glitch had skipped, so the first code now comes 5.10 us after enable instead of 3.92 us (adc at tt with the project's tolerances, 28.5 minutes beside ten other runs; every code error 0 LSB).
+- Looser settings on the adc bench at tt, each one run: xtrtol = 7 stopped at 7.29 us; reltol = 1e-3 at 2.06 us; both at 6.05 us; reltol = 1e-3 with pivtol = 1e-11 at 7.29 us (trouble at node xda1.e); reltol = 1e-3 with pivtol = 1e-10 at 6.11 us; xtrtol = 7 with pivtol = 1e-11 at 6.41 us; all three with pivtol = 1e-11 at 10.17 us, about 20 minutes in. None was faster than about 1.4 times the project's settings. So the adc and ripple benches keep the project's tolerances, and the configuration doubles signoff's time-outs (patience = 2) so that a converter run beside the other benches is not cut off at 30 minutes.
+- Every stop reports the step at ngspice's smallest time step (1e-11 of the maximum step), which is reached by repeated non-convergence, so Newton fails even where the capacitors hold every node; ngspice names the last npn13G2 whose junction limiting fired in the last iteration, nearly always xda1. On the stopping trim seed (tt sample 1, 1.90 us, stops mid-ramp of the enable delay with no digital event pending) these let it past that point in a 2.2 us run: xtrtol = 1000, maxord = 1, pivtol = 1e-11 and 1e-10, abstol = 1e-6 and 1e-5, and replaying the engine's outputs from PWL sources instead of d_cosim. These did not: pivrel = 0.1 and 0.5, pivtol = 1e-9, bypass = 0. Run to the end of the trim bench on the fixed comparator, pivtol = 1e-11 stopped on tt samples 1, 2 and 3 (0.52, 1.89 and 1.05 us) and the project's settings on samples 2, 3 and 4 (5.83, 1.59 and 6.67 us), so pivtol is no cure. A plain 45 kohm resistor in place of the rppd in every cmp_unit stopped all four seeds tried, three of them earlier than with the rppd, so the kit resistor is not the cause either.
+- The KLU solver fails the adc operating point with 'singular matrix' at the internal source node of the cdac switch-driver NMOS xsgn1.
+
+The cause of the stops is still open. The trim rows and the converter rows at ss_cold and ff_hot stay in signoff/pending.
