@@ -24,7 +24,9 @@ with ``signoff sim signoff/pipsar.toml comp --corner CORNER`` or as part of
      - Polarity table in the datasheet. lsdown is non-inverting, the
        comparator's vinp is topn, and cmp_p = 1 keeps the bit in both
        searches.
-     - ``adc`` inputs at codes 32 and 991; ``make test-engine`` sign cases
+     - ``adc`` inputs at codes 32 and 991; ``make test-engine`` sign cases;
+       planted fault swapped_comparator_inputs, not caught yet (its run
+       stops, see signoff/pending)
    * - O2, L3, B2
      - The kit's 10% Is sigma on every npn13G2 instance gives about 10 mV of
        offset sigma with plain HBT loads, so about one run in ten clips the

@@ -17,23 +17,24 @@ pipsar is a 10-bit, 1 MS/s asynchronous successive-approximation ADC macro for I
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), simulated by `signoff run signoff/pipsar.toml` as `.ci/run` calls it on commit "Set vcasn from an NMOS diode stack". The model rows, the logic bench and the flow are not built yet.
+Every figure below is from the schematic (no layout is drawn yet), simulated by `signoff run signoff/pipsar.toml` as `.ci/run` calls it, in a run on a fresh clone of commit "Double signoff's time-outs for the converter benches and record the third round of convergence runs". The model rows, the logic bench and the flow are not built yet.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | code error of eight DC inputs after calibration | at most 2 LSB | 0 | not measured | not measured |
-| first valid code after enable | at most 10 us | 3.92 | not measured | not measured |
-| power from both rails at 1 MS/s | at most 400 uW | 294 (274 simulated plus the 20 uW engine allowance; vref 9.5 uW beside it) | | |
+| first valid code after enable | at most 10 us | 5.10 | not measured | not measured |
+| power from both rails at 1 MS/s | at most 400 uW | 290 (270 simulated plus the 20 uW engine allowance; vref 9.4 uW beside it) | | |
 | mid-scale code shift under 20 mVpp, 10 MHz ripple | at most 1 LSB | 0 | not measured | not measured |
-| residual offset after trim, 5 seeds | at most 0.8 mV | 0.24 in the one seed that ran | no seed ran | 0.24 in the two seeds that ran |
-| comparator delay at 0.8 mV | at most 25 ns | 12.5 | 15.5 | 10.2 |
-| output level before the enable delay ends | at most 0.3 V | 0.15 mV | 0.17 mV | 0.12 mV |
-| highest npn13G2 Vce | at most 1.5 V | 1.18 | 1.21 | 1.13 |
+| residual offset after trim, 5 seeds | at most 0.8 mV | 0.08 in the one seed that ran | 0.16 in the one seed that ran | 0.32 in the one seed that ran |
+| comparator delay at 0.8 mV | at most 25 ns | 12.5 | 15.5 | 10.3 |
+| output level before the enable delay ends | at most 0.3 V | 0.10 mV | 0.09 mV | 0.09 mV |
+| enable delay after a 1.5 ns en-low pulse (the project's own row) | at least 45 ns | 56.1 | 53.7 | 62.8 |
+| highest npn13G2 Vce | at most 1.5 V | 1.18 | 1.22 | 1.13 |
 | largest trim step | at most 0.6 mV | 0.40 | 0.33 | 0.49 |
 | trim range about code 64 | at least 18 mV | 25.1 | 20.7 | 30.6 |
 | bias start-up to 5% | at most 1 us | 0.48 | 0.56 | 0.40 |
 
-"Not measured" means that the run stopped before it gave a figure. At ss_cold and ff_hot the adc and ripple runs stop in their operating point, and most trim seeds stop during the search, each with 'timestep too small' in a diode-connected npn13G2. These rows stand in `signoff/pending`. The bias bench puts the vdda threshold of ok at 2.63, 2.73 and 2.48 V at tt, ss_cold and ff_hot.
+"Not measured" means that the run stopped before it gave a figure. At ss_cold and ff_hot the adc and ripple runs stop in their operating point, and most trim seeds stop during the search, each with 'timestep too small' in a diode-connected npn13G2. These rows stand in `signoff/pending`. The planted fault (the comparator's inputs swapped) is not caught yet: its adc run at tt stopped at 8.05 us with 'timestep too small', which signoff counts as no figure. Read by hand from that run's trace with benches/adc_post.py, its three conversions gave code 0 for inputs whose ideal codes are 580, 717 and 854; it stands in `signoff/pending` too. The first code comes later than in earlier runs (5.10 us, against 3.92 us) because a fix to the comparator's enable delay (doc/notes/core.md) makes every bit wait for the whole delay. The bias bench puts the vdda threshold of ok at 2.63, 2.73 and 2.48 V at tt, ss_cold and ff_hot.
 
 ## Getting started
 
@@ -89,14 +90,14 @@ Each row of the specification is printed by one bench. Every bench takes its sup
 
 | Bench | Deck | What it runs | Figures | CPU time of one run |
 |---|---|---|---|---|
-| adc | benches/adc.sp, benches/adc_post.py | pipsar_analog with the engine through d_cosim, inputs through 50 ohm, vref behind 10 ohm with 100 nF, a full-scale 490 kHz sine until calibration ends, then the centres of codes 32, 169, 306, 443, 580, 717, 854 and 991 in turn at 1 MS/s | code_error_lsb, first_code_us, power_uw (with the 20 uW engine allowance from vdd added), vref_power_uw | about 20 to 25 minutes (more than 25 on the CI machine) |
-| ripple | benches/ripple.sp, benches/ripple_post.py | the same converter at the centre of code 512, three conversions on a quiet vdda, then one at each of three phases of a 20 mVpp, 10 MHz square ripple with 2 ns edges | code_shift_lsb, quiet_code | about 15 to 20 minutes |
+| adc | benches/adc.sp, benches/adc_post.py | pipsar_analog with the engine through d_cosim, inputs through 50 ohm, vref behind 10 ohm with 100 nF, a full-scale 490 kHz sine until calibration ends, then the centres of codes 32, 169, 306, 443, 580, 717, 854 and 991 in turn at 1 MS/s | code_error_lsb, first_code_us, power_uw (with the 20 uW engine allowance from vdd added), vref_power_uw | about 16 minutes alone, 30 minutes beside the other benches |
+| ripple | benches/ripple.sp, benches/ripple_post.py | the same converter at the centre of code 512, three conversions on a quiet vdda, then one at each of three phases of a 20 mVpp, 10 MHz square ripple with 2 ns edges | code_shift_lsb, quiet_code | about 26 minutes beside the other benches |
 | trim | benches/trim.sp, benches/trim_post.py | core with level shifters and the engine, both inputs from vcm through the top-plate switch and loaded by 6.3 pF, the engine's search, then one decision every 120 ns while the input ramps up and down at the found code and up at code 64 | residual_mv, offset_mv, hysteresis_mv, trim_code | about 3 to 8 minutes |
-| comp | benches/comp.sp | core, 400 mV to 0.8 mV steps both ways with a 5 ns en-low pulse, 0 V and 50 uV, a vdda step while en is high, power-up and power-down with an overdrive | delay_ns, null_leak_v, vce_max_v | about 1 minute |
+| comp | benches/comp.sp | core, 400 mV to 0.8 mV steps both ways with a 5 ns en-low pulse, 0 V and 50 uV, a 1.5 ns en-low pulse, a vdda step while en is high, power-up and power-down with an overdrive | delay_ns, null_leak_v, vce_max_v, enable_short_ns | about 1 minute |
 | trimdac | benches/trimdac.sp | core at DC, trip point at each of the 128 trim codes | step_mv, range_mv | 0.5 to 1.5 minutes |
 | bias | benches/bias.sp | power-up from pd, and a 10 us ramp of vdda | startup_us, ok_vdda_v | 4 seconds |
 
-The trim bench runs five fixed mismatch seeds at each corner, every other bench one run at each corner. The run times were read from runs on this machine with other simulations running beside them, so they are rough. In the last CI run the spec check and the fault check each stopped at the adc bench's former 25-minute time-out (about 1500 s each), so function_tt was not met there; the adc and ripple benches now have signoff's maximum of 30 minutes. CI then takes about an hour on 8 cores, twice the plan's budget of 30 minutes, and the converter runs alone are far over its 200 CPU-minutes; doc/notes/benches.md records what was found of the run time.
+The trim bench runs five fixed mismatch seeds at each corner, every other bench one run at each corner. The times in the table are rough, read from runs on this machine with other simulations beside them. In the CI run on a fresh clone that made the results above, the adc run at tt took 1817 s and the ripple run at tt 1551 s, with the other 28 runs sharing the eight cores; the adc run that the fault check repeats alone took 990 s. The adc run alone exceeds signoff's largest bench time-out of 30 minutes when the other benches run beside it, so signoff/pipsar.toml doubles every time-out (patience = 2). The whole .ci/run took 47 minutes on 8 cores and 156 CPU-minutes: within the plan's 200 CPU-minutes, and over its 30 minutes of wall time, which is not met. doc/notes/benches.md records what was tried on the run time.
 
 ## Open items
 
