@@ -105,9 +105,9 @@ xwtn thn vss cparasitic c=5f $ output wire
 * enable delay
 * A one-shot: rst discharges the ramp at once and holds the detector output
 * high through xdl_r, and the ramp recharges from a cascoded 0.5 uA source
-* while en is high. The detector is long and narrow so
-* its crowbar current stays near 2 uA while the ramp passes its threshold, and
-* xsn snaps the ramp to vdda once it has switched.
+* while en is high. The detector is long and narrow so its crowbar current
+* stays near 2 uA while the ramp passes its threshold, and xsn snaps the ramp
+* to vdda once it has switched.
 xrm_s rm1 vbp vdda vdda sg13_hv_pmos w=0.5u l=4u $ a quarter unit, 0.5 uA
 xrm_c rmp vbc rm1 vdda sg13_hv_pmos w=1u l=1u $ cascode at the source density
 xrm_k rmp vss cap_cmim w=1.8u l=1.8u $ with the detector gates, about 54 ns at tt

@@ -35,8 +35,8 @@ All runs here are hand reruns of signoff's run folders with the comparator fix o
 
 - Where the time goes: a profile of the adc bench at tt (perf, first 0.8 us) puts about half the time in the PSP transistor model (psp103.osdi and its pow and log calls) and the matrix load at 40 of 54 s; the circuit has 10256 equations. The 32878 accepted time points of the full run sit mostly in bursts of about 250 points in the 15 ns around each decision, about 60 ps apart, and the 2 ns maximum step sets the rest.
 - The comparator fix makes each bit wait for the whole enable delay, which the glitch had skipped, so the first code now comes 5.10 us after enable instead of 3.92 us (adc at tt with the project's tolerances, 28.5 minutes beside ten other runs; every code error 0 LSB).
-- Looser settings on the adc bench at tt, each one run: xtrtol = 7 stopped at 7.29 us; reltol = 1e-3 at 2.06 us; both at 6.05 us; reltol = 1e-3 with pivtol = 1e-11 at 7.29 us (trouble at node xda1.e); reltol = 1e-3 with pivtol = 1e-10 at 6.11 us; xtrtol = 7 with pivtol = 1e-11 at 6.41 us; all three with pivtol = 1e-11 at 10.17 us, about 20 minutes in. None was faster than about 1.4 times the project's settings. So the adc and ripple benches keep the project's tolerances, and the configuration doubles signoff's time-outs (patience = 2) so that a converter run beside the other benches is not cut off at 30 minutes.
-- Every stop reports the step at ngspice's smallest time step (1e-11 of the maximum step), which is reached by repeated non-convergence, so Newton fails even where the capacitors hold every node; ngspice names the last npn13G2 whose junction limiting fired in the last iteration, nearly always xda1. On the stopping trim seed (tt sample 1, 1.90 us, stops mid-ramp of the enable delay with no digital event pending) these let it past that point in a 2.2 us run: xtrtol = 1000, maxord = 1, pivtol = 1e-11 and 1e-10, abstol = 1e-6 and 1e-5, and replaying the engine's outputs from PWL sources instead of d_cosim. These did not: pivrel = 0.1 and 0.5, pivtol = 1e-9, bypass = 0. Run to the end of the trim bench on the fixed comparator, pivtol = 1e-11 stopped on tt samples 1, 2 and 3 (0.52, 1.89 and 1.05 us) and the project's settings on samples 2, 3 and 4 (5.83, 1.59 and 6.67 us), so pivtol is no cure. A plain 45 kohm resistor in place of the rppd in every cmp_unit stopped all four seeds tried, three of them earlier than with the rppd, so the kit resistor is not the cause either.
+- Looser settings on the adc bench at tt, each one run: xtrtol = 7 stopped at 7.29 us; reltol = 1e-3 at 2.06 us; both at 6.05 us; reltol = 1e-3 with pivtol = 1e-11 at 7.29 us (trouble at node xda1.e); reltol = 1e-3 with pivtol = 1e-10 at 6.11 us; xtrtol = 7 with pivtol = 1e-11 at 6.41 us; all three with pivtol = 1e-11 at 10.17 us, about 20 minutes in. Judged from how far each had got against the clock beside the others, none ran faster than about 1.4 times the project's settings. So the adc and ripple benches keep the project's tolerances, and the configuration doubles signoff's time-outs (patience = 2) so that a converter run beside the other benches is not cut off at 30 minutes.
+- Every stop reports a time step of one eighth of 1e-11 of the maximum step. Read against ngspice's dctran.c, niiter.c and vbicload.c (public source, not rebuilt here), that is a Newton failure at the smallest step, where the capacitors hold every node, and the npn13G2 named, nearly always xda1, is the last one whose junction limiting fired in the last iteration, not necessarily the cause. That reading was not confirmed by an instrumented build. On the stopping trim seed (tt sample 1, 1.90 us, stops mid-ramp of the enable delay with no digital event pending) these let it past that point in a 2.2 us run: xtrtol = 1000, maxord = 1, pivtol = 1e-11 and 1e-10, abstol = 1e-6 and 1e-5, and replaying the engine's outputs from PWL sources instead of d_cosim. These did not: pivrel = 0.1 and 0.5, pivtol = 1e-9, bypass = 0. Run to the end of the trim bench on the fixed comparator, pivtol = 1e-11 stopped on tt samples 1, 2 and 3 (0.52, 1.89 and 1.05 us) and the project's settings on samples 2, 3 and 4 (5.83, 1.59 and 6.67 us), so pivtol is no cure. A plain 45 kohm resistor in place of the rppd in every cmp_unit stopped all four seeds tried, three of them earlier than with the rppd, so the kit resistor is not the cause either.
 - The KLU solver fails the adc operating point with 'singular matrix' at the internal source node of the cdac switch-driver NMOS xsgn1.
 
 The cause of the stops is still open. The trim rows and the converter rows at ss_cold and ff_hot stay in signoff/pending.
