@@ -3,12 +3,12 @@
 .include $ROOT/benches/engine.inc
 .options num_threads=1
 
-* supplies
-vvdd vdd 0 {vdd}
-vvdda vdda 0 {vdda}
+* supplies, ramped from zero
+vvdd vdd 0 pwl(0 0 50n {vdd})
+vvdda vdda 0 pwl(0 0 50n {vdda})
 vvref vref_source 0 0.8
 rref vref_source vref 10
-cref vref 0 100n
+cref vref 0 100n ic=0.8
 
 * reset, enable and conversion clock
 vrst rst_n 0 pwl(0 0 0.1u 0 0.101u {vdd})
@@ -39,7 +39,12 @@ xeng clk en rst_n ok cmp_p cmp_n pd go sample cal d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 
 
 .csparam vdd_rail={vdd}
 .csparam vdda_rail={vdda}
-.tran 0.5n 12.85u 0 2n
+* Start from the supply ramp with no operating point, as the chip powers up,
+* because the converter's operating point fails at ss_cold and ff_hot. A 0.5 ns
+* step limit lets every comparator decision begin in short steps, since a
+* transient that meets the enable-delay snap with a longer step stops
+* (doc/notes/benches.md).
+.tran 0.5n 12.85u 0 0.5n uic
 
 .control
 run

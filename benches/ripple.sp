@@ -3,9 +3,9 @@
 .include $ROOT/benches/engine.inc
 .options num_threads=1
 
-* supplies, vdda with a gated 20 mVpp square ripple at three phases
-vvdd vdd 0 {vdd}
-vvdda vdda_quiet 0 {vdda}
+* supplies ramped from zero, vdda with a gated 20 mVpp square ripple at three phases
+vvdd vdd 0 pwl(0 0 50n {vdd})
+vvdda vdda_quiet 0 pwl(0 0 50n {vdda})
 vsquare0 square0 0 pulse(-1 1 0 2n 2n 48n 100n)
 vsquare1 square1 0 pulse(-1 1 33.3n 2n 2n 48n 100n)
 vsquare2 square2 0 pulse(-1 1 66.7n 2n 2n 48n 100n)
@@ -15,7 +15,7 @@ vwindow2 window2 0 pwl(0 0 9.8u 0 9.802u 1 11u 1)
 bripple vdda vdda_quiet v = 0.01*(v(square0)*v(window0) + v(square1)*v(window1) + v(square2)*v(window2))
 vvref vref_source 0 0.8
 rref vref_source vref 10
-cref vref 0 100n
+cref vref 0 100n ic=0.8
 
 * reset, enable and conversion clock
 vrst rst_n 0 pwl(0 0 0.1u 0 0.101u {vdd})
@@ -37,7 +37,12 @@ xeng clk en rst_n ok cmp_p cmp_n pd go sample cal d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 
 .save v(en) v(sample) v(ready) v(cal_done) v(window0) v(window1) v(window2)
 .save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
 
-.tran 0.5n 10.9u 0 2n
+* Start from the supply ramp with no operating point, as the chip powers up,
+* because the converter's operating point fails at ss_cold and ff_hot. A 0.5 ns
+* step limit lets every comparator decision begin in short steps, since a
+* transient that meets the enable-delay snap with a longer step stops
+* (doc/notes/benches.md).
+.tran 0.5n 10.9u 0 0.5n uic
 
 .control
 run

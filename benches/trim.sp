@@ -2,9 +2,9 @@
 .include $ROOT/benches/engine.inc
 .options num_threads=1
 
-* supplies
-vvdd vdd 0 {vdd}
-vvdda vdda 0 {vdda}
+* supplies, ramped from zero
+vvdd vdd 0 pwl(0 0 50n {vdd})
+vvdda vdda 0 pwl(0 0 50n {vdda})
 
 * reset, enable and six clk edges
 * The clock stops at 3 us, so no conversion follows the search. From 3.5 us the
@@ -72,7 +72,11 @@ xeng clk en rst_n ok cmp_p cmp_n pd go sample cal d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 
 .save v(en) v(cal_done) v(free) v(force) v(ramp) v(cmp_p) v(cmp_n) v(vinp) v(vinn)
 .save v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6)
 
-.tran 0.5n 11.7u 0 5n
+* Start from the supply ramp with no operating point, as the chip powers up.
+* A 0.5 ns step limit lets every comparator decision begin in short steps,
+* since a transient that meets the enable-delay snap with a longer step stops
+* (doc/notes/benches.md).
+.tran 0.5n 11.7u 0 0.5n uic
 
 .control
 run
