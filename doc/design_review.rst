@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, by reads that saw only the
-specification and the plan. A second read of the plan added cases S1 to S4.
+specification and the plan. A second read of the plan added cases S1 to S4, and a read of the first
+landing added cases R1 to R6.
 Each row names the run that covers it. A bench row such as ``comp`` is run
 with ``signoff sim signoff/pipsar.toml comp --corner CORNER`` or as part of
 ``signoff run signoff/pipsar.toml``.
@@ -25,8 +26,8 @@ with ``signoff sim signoff/pipsar.toml comp --corner CORNER`` or as part of
        comparator's vinp is topn, and cmp_p = 1 keeps the bit in both
        searches.
      - ``adc`` inputs at codes 32 and 991; ``make test-engine`` sign cases;
-       planted fault swapped_comparator_inputs, not caught yet (its run
-       stops, see signoff/pending)
+       planted fault swapped_comparator_inputs of signoff/pipsar.toml, which
+       function_tt catches (code error 991 LSB in the faulted adc run)
    * - O2, L3, B2
      - The kit's 10% Is sigma on every npn13G2 instance gives about 10 mV of
        offset sigma with plain HBT loads, so about one run in ten clips the
@@ -107,9 +108,10 @@ with ``signoff sim signoff/pipsar.toml comp --corner CORNER`` or as part of
    * - B5
      - CI time over the CPU limit.
      - moderate
-     - Not met. The converter benches take 15 to 25 minutes a run, and the
-       spec check took 25 minutes on 8 cores, well over 200 CPU-minutes. Each
-       bench's CPU time is in the README.
+     - Not met. An adc or ripple run takes about 35 minutes of CPU beside
+       the other benches and a trim run about 10, and CI takes about 45
+       minutes on 8 cores. The speed-ups tried are in doc/notes/benches.md.
+       Each bench's CPU time is in the README.
      - CI run time
    * - S1
      - Calibration can run on a half-risen vdda, and the wrong code stays.
@@ -141,3 +143,46 @@ with ``signoff sim signoff/pipsar.toml comp --corner CORNER`` or as part of
        next conversion is captured (at least the enable delay past the next
        clk edge), and code holds until the next update.
      - ``make test-engine`` ready and code timing checks
+   * - R1
+     - At ff_hot both dual-rail outputs rise together at small overdrive.
+       The losing rail reached 0.8 V at 0.8 mV and 2.6 V at 0 V, above
+       lsdown's threshold, so a vote can be taken from the losing rail.
+     - serious
+     - Not made yet.
+     - not built yet (signoff/pending)
+   * - R2
+     - The capture flops are clocked by valid, the OR of the rails they
+       sample, with less delay than their setup time at the slow corner.
+     - serious
+     - Not made yet.
+     - not built yet (signoff/pending)
+   * - R3
+     - Under mismatch the 63 to 64 carry of the trim DAC reached 0.67 mV at
+       ff_hot, against 0.6 mV. The trimdac bench runs nominal devices only.
+     - serious
+     - Not made yet.
+     - not built yet (signoff/pending)
+   * - R4
+     - comp.delay_ns stops at the third stage, the output latch's resolve
+       time is not printed, and wrong decisions gate nothing.
+     - moderate
+     - Not made yet.
+     - not built yet (signoff/pending)
+   * - R5
+     - Transient runs stop with 'timestep too small' at comparator
+       decisions, and the converter's operating point fails at ss_cold and
+       ff_hot, so those corners gave no figures.
+     - serious
+     - The adc, ripple and trim runs start from a 50 ns supply ramp with no
+       operating point and hold the step to 0.5 ns. Every stop seen was at
+       the enable-delay snap entered with a step of 1 to 5 ns
+       (doc/notes/benches.md). Whether the 0.40 mV residual of trim tt
+       sample 4 comes from a vote taken from the losing rail is not
+       investigated yet.
+     - every ``adc``, ``ripple`` and ``trim`` run finishing at tt, ss_cold
+       and ff_hot in ``signoff run signoff/pipsar.toml``
+   * - R6
+     - The bias core's loop stability is shown only by transients.
+     - moderate
+     - Not made yet.
+     - not built yet (signoff/pending)
