@@ -17,15 +17,16 @@ pipsar is a 10-bit, 1 MS/s asynchronous successive-approximation ADC macro for I
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), simulated by `signoff run signoff/pipsar.toml` as `.ci/run` calls it, in a run on a fresh clone of commit "Double signoff's time-outs for the converter benches and record the third round of convergence runs". The model rows, the logic bench and the flow are not built yet.
+Every figure below is from the schematic (no layout is drawn yet), simulated by `signoff run signoff/pipsar.toml` as `.ci/run` calls it, in a run on a fresh clone of commit "Copy the drawn core's locked limits". The model rows, the logic bench and the flow are not built yet.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| code error of eight DC inputs after calibration | at most 2 LSB | 0 | not measured | not measured |
-| first valid code after enable | at most 10 us | 5.10 | not measured | not measured |
+| code error of eight DC inputs after calibration | at most 2 LSB | 0 | 0 | 0 |
+| first valid code after enable | at most 10 us | 5.10 | 5.06 | 5.15 |
 | power from both rails at 1 MS/s | at most 400 uW | 290 (270 simulated plus the 20 uW engine allowance; vref 9.4 uW beside it) | | |
-| mid-scale code shift under 20 mVpp, 10 MHz ripple | at most 1 LSB | 0 | not measured | not measured |
-| residual offset after trim, 5 seeds | at most 0.8 mV | 0.08 in the one seed that ran | 0.16 in the one seed that ran | 0.32 in the one seed that ran |
+| mid-scale code shift under 20 mVpp, 10 MHz ripple | at most 1 LSB | 0 | 0 | 0 |
+| residual offset after trim, largest of 5 seeds | at most 0.8 mV | 0.40 (0.08 to 0.40) | 0.16 (0.0004 to 0.16) | 0.40 (0.0005 to 0.40) |
+| offset before trim at code 64, 5 seeds (reported only) | | -4.9 to 2.3 | -2.6 to 2.2 | -7.2 to 2.4 |
 | comparator delay at 0.8 mV | at most 25 ns | 12.5 | 15.5 | 10.3 |
 | output level before the enable delay ends | at most 0.3 V | 0.10 mV | 0.09 mV | 0.09 mV |
 | enable delay after a 1.5 ns en-low pulse (the project's own row) | at least 45 ns | 56.1 | 53.7 | 62.8 |
@@ -34,7 +35,7 @@ Every figure below is from the schematic (no layout is drawn yet), simulated by 
 | trim range about code 64 | at least 18 mV | 25.1 | 20.7 | 30.6 |
 | bias start-up to 5% | at most 1 us | 0.48 | 0.56 | 0.40 |
 
-"Not measured" means that the run stopped before it gave a figure. At ss_cold and ff_hot the adc and ripple runs stop in their operating point, and most trim seeds stop during the search, each with 'timestep too small' in a diode-connected npn13G2. These rows stand in `signoff/pending`. The planted fault (the comparator's inputs swapped) is not caught yet: its adc run at tt stopped at 8.05 us with 'timestep too small', which signoff counts as no figure. Read by hand from that run's trace with benches/adc_post.py, its three conversions gave code 0 for inputs whose ideal codes are 580, 717 and 854; it stands in `signoff/pending` too. The first code comes later than in earlier runs (5.10 us, against 3.92 us) because a fix to the comparator's enable delay (doc/notes/core.md) makes every bit wait for the whole delay. The bias bench puts the vdda threshold of ok at 2.63, 2.73 and 2.48 V at tt, ss_cold and ff_hot.
+The adc, ripple and trim runs start from a 50 ns supply ramp with no operating point and hold their time step to 0.5 ns, which lets every run finish at every corner (doc/notes/benches.md). The offset before trim is read from a fast ramp, one decision per 2.4 mV, so it is coarse. The stretch goal of 0.4 mV residual offset is missed by 0.0007 mV (0.4007 mV at ff_hot sample 2, and 0.4006 mV at tt samples 1 and 4). The planted fault, the comparator's inputs swapped, is caught by function_tt: its adc run gives code 0 for every positive input and 1023 for every negative one (code error 991 LSB). The bias bench puts the vdda threshold of ok at 2.63, 2.73 and 2.48 V at tt, ss_cold and ff_hot.
 
 ## Getting started
 
@@ -90,14 +91,14 @@ Each row of the specification is printed by one bench. Every bench takes its sup
 
 | Bench | Deck | What it runs | Figures | CPU time of one run |
 |---|---|---|---|---|
-| adc | benches/adc.sp, benches/adc_post.py | pipsar_analog with the engine through d_cosim, inputs through 50 ohm, vref behind 10 ohm with 100 nF, a full-scale 490 kHz sine until calibration ends, then the centres of codes 32, 169, 306, 443, 580, 717, 854 and 991 in turn at 1 MS/s | code_error_lsb, first_code_us, power_uw (with the 20 uW engine allowance from vdd added), vref_power_uw | about 16 minutes alone, 30 minutes beside the other benches |
-| ripple | benches/ripple.sp, benches/ripple_post.py | the same converter at the centre of code 512, three conversions on a quiet vdda, then one at each of three phases of a 20 mVpp, 10 MHz square ripple with 2 ns edges | code_shift_lsb, quiet_code | about 26 minutes beside the other benches |
-| trim | benches/trim.sp, benches/trim_post.py | core with level shifters and the engine, both inputs from vcm through the top-plate switch and loaded by 6.3 pF, the engine's search, then one decision every 120 ns while the input ramps up and down at the found code and up at code 64 | residual_mv, offset_mv, hysteresis_mv, trim_code | about 3 to 8 minutes |
+| adc | benches/adc.sp, benches/adc_post.py | pipsar_analog with the engine through d_cosim, inputs through 50 ohm, vref behind 10 ohm with 100 nF, a full-scale 490 kHz sine until calibration ends, then the centres of codes 32, 169, 306, 443, 580, 717, 854 and 991 in turn at 1 MS/s | code_error_lsb, first_code_us, power_uw (with the 20 uW engine allowance from vdd added), vref_power_uw | about 36 minutes beside the other benches |
+| ripple | benches/ripple.sp, benches/ripple_post.py | the same converter at the centre of code 512, three conversions on a quiet vdda, then one at each of three phases of a 20 mVpp, 10 MHz square ripple with 2 ns edges | code_shift_lsb, quiet_code | about 31 minutes beside the other benches |
+| trim | benches/trim.sp, benches/trim_post.py | core with level shifters and the engine, both inputs from vcm through the top-plate switch and loaded by 6.3 pF, the engine's search, then one decision every 120 ns while the input ramps up and down at the found code and up at code 64 | residual_mv, offset_mv, hysteresis_mv, trim_code | 8 to 13 minutes beside the other benches |
 | comp | benches/comp.sp | core, 400 mV to 0.8 mV steps both ways with a 5 ns en-low pulse, 0 V and 50 uV, a 1.5 ns en-low pulse, a vdda step while en is high, power-up and power-down with an overdrive | delay_ns, null_leak_v, vce_max_v, enable_short_ns | about 1 minute |
 | trimdac | benches/trimdac.sp | core at DC, trip point at each of the 128 trim codes | step_mv, range_mv | 0.5 to 1.5 minutes |
 | bias | benches/bias.sp | power-up from pd, and a 10 us ramp of vdda | startup_us, ok_vdda_v | 4 seconds |
 
-The trim bench runs five fixed mismatch seeds at each corner, every other bench one run at each corner. The times in the table are rough, read from runs on this machine with other simulations beside them. In the CI run on a fresh clone that made the results above, the adc run at tt took 1817 s and the ripple run at tt 1551 s, with the other 28 runs sharing the eight cores; the adc run that the fault check repeats alone took 990 s. The adc run alone exceeds signoff's largest bench time-out of 30 minutes when the other benches run beside it, so signoff/pipsar.toml doubles every time-out (patience = 2). The whole .ci/run took 47 minutes on 8 cores and 156 CPU-minutes: within the plan's 200 CPU-minutes, and over its 30 minutes of wall time, which is not met. doc/notes/benches.md records what was tried on the run time.
+The trim bench runs five fixed mismatch seeds at each corner, every other bench one run at each corner. The times in the table are the wall times of each run in the CI run that made the results above, each ngspice on one thread with up to eight runs sharing the eight cores: 357 minutes in all for the 30 runs. The 0.5 ns step limit that lets every run finish costs time, and the speed-ups tried (doc/notes/benches.md) made runs stop, so the whole .ci/run took 80 minutes and 369 CPU-minutes on 8 cores, against the plan's 30 minutes and 200 CPU-minutes. The fault check reruns the adc bench at tt alone after the other runs, and that run took 31 minutes. This budget is not met and stands in `signoff/pending`; on a machine with two cores CI would exceed its 120-minute limit. signoff/pipsar.toml doubles every time-out (patience = 2) so that a converter run beside the others is not cut off.
 
 ## Open items
 

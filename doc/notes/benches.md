@@ -53,4 +53,4 @@ Every run here is a hand rerun of a signoff run folder with stock ngspice 45, on
 - Looser settings with the 0.5 ns step and the ramp start were tried for speed and not kept. xtrtol = 7 (ngspice's trtol without XSPICE devices) ran the adc about 1.5 times faster and finished at ss_cold (0 LSB, 1491 s) and ff_hot (1 LSB, against 0 LSB without it, 1386 s), but stopped at tt at 5.177 us, at the same snap as the 2 ns run. reltol = 1e-3 stopped trim tt sample 3 at 1.18 us.
 - A limit only where it is needed was tried on trim tt sample 3: two 45 MHz sines in quadrature across 1 pF, gated by B-sources while go_h was high and neither output had risen, hold the step near 0.5 ns in that window alone. The run finished but took 711 s of CPU against 583 s for the plain 0.5 ns limit, because the enable delay fills most of each 120 ns strobe period and the sines add their own step cuts, so it was not kept.
 
-The cost is run time: a trim run now takes about 10 minutes of CPU beside the other benches, against 3 to 8 minutes before, and CI stays well over its 30-minute target.
+The cost is run time. In the CI run that first used these settings, a trim run took 8 to 13 minutes beside the other benches (3 to 8 before), an adc or ripple run 31 to 36 minutes, and the faulted adc run 31 minutes alone. The whole .ci/run took 80 minutes and 369 CPU-minutes on 8 cores, well over the 30 minutes and 200 CPU-minutes planned.
