@@ -72,10 +72,9 @@ xeng clk en rst_n ok cmp_p cmp_n pd go sample cal d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 
 .save v(en) v(cal_done) v(free) v(force) v(ramp) v(cmp_p) v(cmp_n) v(vinp) v(vinn)
 .save v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6)
 
-* Start from the supply ramp with no operating point, as the chip powers up.
-* A 0.5 ns step limit lets every comparator decision begin in short steps,
-* since a transient that meets the enable-delay snap with a longer step stops
-* (doc/notes/benches.md).
+* Start from the supply ramp with no operating point, and hold the step to
+* 0.5 ns, because a run that meets the enable-delay snap with a longer step
+* stops (doc/notes/benches.md).
 .tran 0.5n 11.7u 0 0.5n uic
 
 .control

@@ -36,7 +36,7 @@ All runs here are hand reruns of signoff's run folders with the comparator fix o
 - Where the time goes: a profile of the adc bench at tt (perf, first 0.8 us) puts about half the time in the PSP transistor model (psp103.osdi and its pow and log calls) and the matrix load at 40 of 54 s; the circuit has 10256 equations. The 32878 accepted time points of the full run sit mostly in bursts of about 250 points in the 15 ns around each decision, about 60 ps apart, and the 2 ns maximum step sets the rest.
 - The comparator fix makes each bit wait for the whole enable delay, which the glitch had skipped, so the first code now comes 5.10 us after enable instead of 3.92 us (adc at tt with the project's tolerances, 28.5 minutes beside ten other runs; every code error 0 LSB).
 - Looser settings on the adc bench at tt, each one run: xtrtol = 7 stopped at 7.29 us; reltol = 1e-3 at 2.06 us; both at 6.05 us; reltol = 1e-3 with pivtol = 1e-11 at 7.29 us (trouble at node xda1.e); reltol = 1e-3 with pivtol = 1e-10 at 6.11 us; xtrtol = 7 with pivtol = 1e-11 at 6.41 us; all three with pivtol = 1e-11 at 10.17 us, about 20 minutes in. Judged from how far each had got against the clock beside the others, none ran faster than about 1.4 times the project's settings. So the adc and ripple benches keep the project's tolerances, and the configuration doubles signoff's time-outs (patience = 2) so that a converter run beside the other benches is not cut off at 30 minutes.
-- Every stop reports a time step of one eighth of 1e-11 of the maximum step. Read against ngspice's dctran.c, niiter.c and vbicload.c (public source, not rebuilt here), that was read as a Newton failure at the smallest step. The next entry corrects this: the smallest step is only where the run gives up after a chain of failed solves that starts at a normal step, and the npn13G2 named is not the cause. On the stopping trim seed (tt sample 1, 1.90 us, stops mid-ramp of the enable delay with no digital event pending) these let it past that point in a 2.2 us run: xtrtol = 1000, maxord = 1, pivtol = 1e-11 and 1e-10, abstol = 1e-6 and 1e-5, and replaying the engine's outputs from PWL sources instead of d_cosim. These did not: pivrel = 0.1 and 0.5, pivtol = 1e-9, bypass = 0. Run to the end of the trim bench on the fixed comparator, pivtol = 1e-11 stopped on tt samples 1, 2 and 3 (0.52, 1.89 and 1.05 us) and the project's settings on samples 2, 3 and 4 (5.83, 1.59 and 6.67 us), so pivtol is no cure. A plain 45 kohm resistor in place of the rppd in every cmp_unit stopped all four seeds tried, three of them earlier than with the rppd, so the kit resistor is not the cause either.
+- Every stop reports a time step of one eighth of 1e-11 of the maximum step. Read against ngspice's dctran.c, niiter.c and vbicload.c (public source, not rebuilt here), that was taken for a Newton failure at the smallest step. The next entry corrects this: the smallest step is only where the run gives up after a chain of failed solves that starts at a normal step, and the npn13G2 named only flagged the last iteration. On the stopping trim seed (tt sample 1, 1.90 us, stops mid-ramp of the enable delay with no digital event pending) these let it past that point in a 2.2 us run: xtrtol = 1000, maxord = 1, pivtol = 1e-11 and 1e-10, abstol = 1e-6 and 1e-5, and replaying the engine's outputs from PWL sources instead of d_cosim. These did not: pivrel = 0.1 and 0.5, pivtol = 1e-9, bypass = 0. Run to the end of the trim bench on the fixed comparator, pivtol = 1e-11 stopped on tt samples 1, 2 and 3 (0.52, 1.89 and 1.05 us) and the project's settings on samples 2, 3 and 4 (5.83, 1.59 and 6.67 us), so pivtol is no cure. A plain 45 kohm resistor in place of the rppd in every cmp_unit stopped all four seeds tried, three of them earlier than with the rppd, so the kit resistor is not the cause either.
 - The KLU solver fails the adc operating point with 'singular matrix' at the internal source node of the cdac switch-driver NMOS xsgn1.
 
 The cause of the stops was still open then, and the trim rows and the converter rows at ss_cold and ff_hot stayed in signoff/pending.
@@ -53,4 +53,4 @@ Every run here is a hand rerun of a signoff run folder with stock ngspice 45, on
 - Looser settings with the 0.5 ns step and the ramp start were tried for speed and not kept. xtrtol = 7 (ngspice's trtol without XSPICE devices) ran the adc about 1.5 times faster and finished at ss_cold (0 LSB, 1491 s) and ff_hot (1 LSB, against 0 LSB without it, 1386 s), but stopped at tt at 5.177 us, at the same snap as the 2 ns run. reltol = 1e-3 stopped trim tt sample 3 at 1.18 us.
 - A limit only where it is needed was tried on trim tt sample 3: two 45 MHz sines in quadrature across 1 pF, gated by B-sources while go_h was high and neither output had risen, hold the step near 0.5 ns in that window alone. The run finished but took 711 s of CPU against 583 s for the plain 0.5 ns limit, because the enable delay fills most of each 120 ns strobe period and the sines add their own step cuts, so it was not kept.
 
-The cost is run time. In the CI run that first used these settings, a trim run took 8 to 13 minutes beside the other benches (3 to 8 before), an adc or ripple run 31 to 36 minutes, and the faulted adc run 31 minutes alone. The whole .ci/run took 80 minutes and 369 CPU-minutes on 8 cores, well over the 30 minutes and 200 CPU-minutes planned.
+The cure sits in the benches, not in the circuit. A gentler snap in the one-shot (a weaker xsn, or a detector with less gain) might let the step control follow the regeneration without the global limit, and was not tried. The cost is run time. In the CI run that first used these settings, a trim run took 8 to 13 minutes beside the other benches (3 to 8 before), an adc or ripple run 31 to 36 minutes, and the faulted adc run 31 minutes alone. The whole .ci/run took 80 minutes and 369 CPU-minutes on 8 cores, well over the 30 minutes and 200 CPU-minutes planned.
