@@ -14,7 +14,7 @@ ven en0 0 dc {vdd} pwl(0 0 10n 0 10.1n {vdd}
 + 400n {vdd} 400.1n 0 405n 0 405.1n {vdd}
 + 500n {vdd} 500.1n 0 505n 0 505.1n {vdd}
 + 600n {vdd} 600.1n 0 605n 0 605.1n {vdd}
-+ 1150n {vdd} 1150.1n 0 1151.5n 0 1151.6n {vdd})
++ 1450n {vdd} 1450.1n 0 1451.5n 0 1451.6n {vdd})
 vpd pd0 0 dc 0 pwl(0 0 700n 0 700.1n {vdd} 800n {vdd} 800.1n 0)
 vtl tl0 0 0
 vth th0 0 {vdd}
@@ -70,7 +70,7 @@ save i(vsup) v(outp) v(outn) v(vdda) v(xcore.xcmp.thp) v(xcore.xcmp.thn) v(xcore
 + v(xcore.xcmp.xxb1.e) v(xcore.xcmp.xxb2.e) v(xcore.xcmp.xxb3.e)
 + v(xcore.xcmp.xpa1.e) v(xcore.xcmp.xpa2.e) v(xcore.xcmp.xpb1.e) v(xcore.xcmp.xpb2.e)
 + v(xcore.xcmp.xua.e) v(xcore.xcmp.xub.e) v(xcore.xcmp.nrep) v(xcore.xcmp.xcr_q.e)
-tran 0.25n 1300n
+tran 0.25n 1600n
 let dth = v(xcore.xcmp.thp) - v(xcore.xcmp.thn)
 
 * delay from each small-overdrive step to the third-stage crossing
@@ -90,14 +90,14 @@ meas tran tr5 when v(xcore.xcmp.rdy)=1.5 rise=1 from=405n
 meas tran tr6 when v(xcore.xcmp.rdy)=1.5 rise=1 from=505n
 meas tran tr7 when v(xcore.xcmp.rdy)=1.5 rise=1 from=605n
 meas tran tr8 when v(xcore.xcmp.rdy)=1.5 rise=1 from=700n
-meas tran tr9 when v(xcore.xcmp.rdy)=1.5 rise=1 from=1151.6n
+meas tran tr9 when v(xcore.xcmp.rdy)=1.5 rise=1 from=1451.6n
 let enable_ns = (tr2 - 105.05n) * 1e9
 let powerup_ns = (tr8 - 800.05n) * 1e9
 print enable_ns powerup_ns
 
 * enable delay after a 1.5 ns en-low pulse, as short as the engine's go-low
 * pulse between bits: the one-shot must restart in full
-let enable_short_ns = (tr9 - 1151.55n) * 1e9
+let enable_short_ns = (tr9 - 1451.55n) * 1e9
 print enable_short_ns
 
 * supply current while the +0.8 mV decision is held
@@ -115,10 +115,33 @@ meas tran l7 max outmax from=605.1n to=tr7
 meas tran l8 max outmax from=705n to=tr8
 * The engine raises go only once valid has fallen; this fixed pulse does not
 * wait, so the outputs are watched from 3.5 ns after it, once they have fallen.
-meas tran l9 max outmax from=1155n to=tr9
+meas tran l9 max outmax from=1455n to=tr9
 let null_leak_v = max(max(max(l1, l2), max(l3, l4)), max(max(l5, l6), max(l7, l8)))
 let null_leak_v = max(null_leak_v, l9)
 print null_leak_v
+
+* losing rail after each enable delay: both rails must never be high together
+* The power-up cycle is left out, because its enable delay can outlast its window.
+let both = min(v(outp), v(outn))
+meas tran b1 max both from=tr1 to=100n
+meas tran b2 max both from=tr2 to=200n
+meas tran b3 max both from=tr3 to=300n
+meas tran b4 max both from=tr4 to=400n
+meas tran b5 max both from=tr5 to=500n
+meas tran b6 max both from=tr6 to=600n
+meas tran b7 max both from=tr7 to=700n
+meas tran b9 max both from=tr9 to=1600n
+let both_high_v = max(max(max(b1, b2), max(b3, b4)), max(max(b5, b6), max(b7, b9)))
+print both_high_v
+
+* output latch resolve time after rdy at 0.8 mV
+meas tran top find v(vdda) at=95n
+let outn_mid = v(outn) - top / 2
+let outp_mid = v(outp) - top / 2
+meas tran ro2 when outn_mid=0 rise=1 from=tr2
+meas tran ro4 when outp_mid=0 rise=1 from=tr4
+let resolve_ns = max(ro2 - tr2, ro4 - tr4) * 1e9
+print resolve_ns
 
 * decisions: rail levels at the end of each cycle and after the supply dip
 * With en held high through power-up, the enable delay can end before the
@@ -141,9 +164,8 @@ meas tran p7 find v(outp) at=695n
 meas tran n7 find v(outn) at=695n
 meas tran p8 find v(outp) at=795n
 meas tran n8 find v(outn) at=795n
-meas tran p9 find v(outp) at=1295n
-meas tran n9 find v(outn) at=1295n
-meas tran top find v(vdda) at=95n
+meas tran p9 find v(outp) at=1595n
+meas tran n9 find v(outn) at=1595n
 let hi = top * 0.6
 let lo = top * 0.4
 let wrong = (p1 lt hi) + (n1 gt lo) + (p2 gt lo) + (n2 lt hi) + (p3 gt lo) + (n3 lt hi)

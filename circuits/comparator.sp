@@ -15,7 +15,6 @@ xtl_s tl1 vbp vdda vdda sg13_hv_pmos w=20u l=4u ng=4 $ ten core units, 20 uA
 xtl_c tail vbc tl1 vdda sg13_hv_pmos w=40u l=1u ng=4 $ wide for low Vds at 20 uA
 xina lata vinp tail tail sg13_hv_pmos w=40u l=2u ng=8 $ gm/Id near 9.5 for the trim step; 80 um2 for matching
 xinb latb vinn tail tail sg13_hv_pmos w=40u l=2u ng=8 $ matches xina
-xwt tail vss cparasitic c=10f $ tail wire
 
 * latch loads
 * Four diode units against three cross-coupled units per side set the loop
@@ -37,8 +36,6 @@ xxb2 cxb lata vss cmp_unit
 xxb3 cxb lata vss cmp_unit
 xkxa lata vcasn cxa vss sg13_hv_nmos w=4u l=0.5u $ triode at balance, keeps cxa at lata
 xkxb latb vcasn cxb vss sg13_hv_nmos w=4u l=0.5u $ matches xkxa
-xwa lata vss cparasitic c=20f $ latch-node wire
-xwb latb vss cparasitic c=20f $ latch-node wire
 
 * bleed, about a tenth of the branch
 xbla_s bla1 vbp vdda vdda sg13_hv_pmos w=1u l=4u $ half a core unit, 1 uA
@@ -86,8 +83,6 @@ xr2a vdda s2a vss rhigh w=0.5u l=37u $ 100 kohm, 0.18 V drop at rest
 xr2b vdda s2b vss rhigh w=0.5u l=37u $ matches xr2a
 xcla s2a s2a vdda vdda sg13_hv_pmos w=0.5u l=0.45u $ clamp, off within 0.4 V of vdda
 xclb s2b s2b vdda vdda sg13_hv_pmos w=0.5u l=0.45u $ matches xcla
-xws2a s2a vss cparasitic c=5f $ output wire
-xws2b s2b vss cparasitic c=5f $ output wire
 
 * third stage, long-tailed NMOS pair
 * thp and thn are the continuous-time decision: thp above thn means outp wins.
@@ -99,20 +94,18 @@ xm3a thn s2a t3 vss sg13_hv_nmos w=2u l=0.5u $ small gate load on s2a
 xm3b thp s2b t3 vss sg13_hv_nmos w=2u l=0.5u $ matches xm3a
 xr3p vdda thp vss rhigh w=0.5u l=37u $ 100 kohm, 0.3 V drop at rest
 xr3n vdda thn vss rhigh w=0.5u l=37u $ matches xr3p
-xwtp thp vss cparasitic c=5f $ output wire
-xwtn thn vss cparasitic c=5f $ output wire
 
 * enable delay
 * A one-shot: rst discharges the ramp at once and holds the detector output
-* high through xdl_r, and the ramp recharges from a cascoded 0.5 uA source
+* high through xdl_r, and the ramp recharges from a cascoded 0.6 uA source
 * while en is high. The detector is long and narrow so its crowbar current
-* stays near 2 uA while the ramp passes its threshold, and xsn snaps the ramp
-* to vdda once it has switched.
-xrm_s rm1 vbp vdda vdda sg13_hv_pmos w=0.5u l=4u $ a quarter unit, 0.5 uA
-xrm_c rmp vbc rm1 vdda sg13_hv_pmos w=1u l=1u $ cascode at the source density
-xrm_k rmp vss cap_cmim w=1.8u l=1.8u $ with the detector gates, about 54 ns at tt
-xrm_r rmp rst vss vss sg13_hv_nmos w=1u l=0.45u $ discharges the ramp in 0.3 ns, overpowers xsn
-xsn rmp dl1 vdda vdda sg13_hv_pmos w=0.3u l=1u $ weak snap to vdda
+* stays near 2 uA while the ramp passes its threshold. Nothing feeds the
+* detector back onto the ramp, because a snap there regenerated inside one
+* long time step and stopped the converter runs.
+xrm_s rm1 vbp vdda vdda sg13_hv_pmos w=0.6u l=4u $ 0.6 uA, enough delay at ss_cold with the drawn wiring
+xrm_c rmp vbc rm1 vdda sg13_hv_pmos w=1.2u l=1u $ cascode at the source density
+xrm_k rmp vss cap_cmim w=1.8u l=1.8u $ with the detector gates and wiring, 57 to 70 ns at tt
+xrm_r rmp rst vss vss sg13_hv_nmos w=1u l=0.45u $ discharges the ramp in 0.3 ns
 xd1_p dl1 rmp vdda vdda sg13_hv_pmos w=0.3u l=3u $ starved detector, threshold near vdda/2
 xd1_n dl1 rmp vss vss sg13_hv_nmos w=0.3u l=6u $ starved detector, threshold near vdda/2
 xri_p rstb rst vdda vdda sg13_hv_pmos w=1u l=0.45u $ logic, minimum length
@@ -127,7 +120,7 @@ xrd_n2 rdy rst vss vss sg13_hv_nmos w=0.5u l=0.45u $ NOR pull-down
 * la and lb rest at vdda until rdy. The first side to fall wins, and the
 * cross-coupled NMOS then cut the input pair off the held side. The weak
 * keepers hold the low side against the input pair and leakage.
-xlt lt rdy vss vss sg13_hv_nmos w=1u l=2u $ slow tail, the inputs act for about 1 ns
+xlt lt rdy vss vss sg13_hv_nmos w=1u l=2u ng=2 $ slow tail, the inputs act for about 1 ns; two fingers put its drain on the axis of the mirrored latch
 xlip dp thp lt vss sg13_hv_nmos w=1u l=1u $ latch input, 1 um2 against offset
 xlin dn thn lt vss sg13_hv_nmos w=1u l=1u $ matches xlip
 xlxa la lb dp vss sg13_hv_nmos w=0.5u l=1u $ regenerative pair, slowed
@@ -143,13 +136,25 @@ xlkb lb la lkb vss sg13_hv_nmos w=0.3u l=2u $ weak keeper, long channel
 xlkc lka rdy vss vss sg13_hv_nmos w=0.3u l=2u $ keeper enable
 xlkd lkb rdy vss vss sg13_hv_nmos w=0.3u l=2u $ keeper enable
 
+* one-hot filter
+* la and lb fall together for a while after rdy before they part. Each filter
+* PMOS takes its source from the other side's node, so it conducts only once
+* its own node is a PMOS threshold below the other, and the losing side's
+* output stays low however long the latch takes to resolve.
+xfa_p fa la lb vdda sg13_hv_pmos w=0.5u l=0.45u $ only charges the buffer gate
+xfa_n fa la vss vss sg13_hv_nmos w=0.3u l=0.45u $ holds fa low while la is high
+xfb_p fb lb la vdda sg13_hv_pmos w=0.5u l=0.45u $ matches xfa_p
+xfb_n fb lb vss vss sg13_hv_nmos w=0.3u l=0.45u $ matches xfa_n
+
 * output drivers
-xop_p outp la vdda vdda sg13_hv_pmos w=2u l=0.45u $ drives lsdown and wire
-xop_n outp la vss vss sg13_hv_nmos w=1u l=0.45u $ drives lsdown and wire
-xon_p outn lb vdda vdda sg13_hv_pmos w=2u l=0.45u $ drives lsdown and wire
-xon_n outn lb vss vss sg13_hv_nmos w=1u l=0.45u $ drives lsdown and wire
-xwop outp vss cparasitic c=5f $ output wire
-xwon outn vss cparasitic c=5f $ output wire
+xfi_pa fab fa vdda vdda sg13_hv_pmos w=0.5u l=0.45u $ logic, minimum length
+xfi_na fab fa vss vss sg13_hv_nmos w=0.5u l=0.45u $ strong pull-down sets a low threshold on fa
+xfi_pb fbb fb vdda vdda sg13_hv_pmos w=0.5u l=0.45u $ matches xfi_pa
+xfi_nb fbb fb vss vss sg13_hv_nmos w=0.5u l=0.45u $ matches xfi_na
+xop_p outp fab vdda vdda sg13_hv_pmos w=2u l=0.45u $ drives lsdown and wire
+xop_n outp fab vss vss sg13_hv_nmos w=1u l=0.45u $ drives lsdown and wire
+xon_p outn fbb vdda vdda sg13_hv_pmos w=2u l=0.45u $ drives lsdown and wire
+xon_n outn fbb vss vss sg13_hv_nmos w=1u l=0.45u $ drives lsdown and wire
 .ends comparator
 
 * degenerated npn13G2 unit
