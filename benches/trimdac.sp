@@ -55,6 +55,11 @@ xdp outp outp1 vdd 0 lsdown
 xdn outn outn1 vdd 0 lsdown
 xdo ok ok1 vdd 0 lsdown
 
+* A 1 Tohm shunt on every node lets the sweep pass the 63 to 64 carry at
+* ss_cold, where nodes between two open devices of the segment networks float.
+* It draws a few pA.
+.option rshunt=1e12
+
 .control
 set num_threads=1
 save v(xcore.xcmp.thp) v(xcore.xcmp.thn) v(off)
