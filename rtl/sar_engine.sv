@@ -22,6 +22,7 @@ module sar_engine (
   logic       clear_n;
   logic       alive;
   logic       valid;
+  logic       valid_1, valid_2, valid_late;
   logic       ok_meta, ok_sync;
   logic       done_meta;
   logic       request, acknowledge, busy;
@@ -42,6 +43,16 @@ module sar_engine (
   assign cal = ok_sync & ~calibrated;
   assign sample = ~(cal | busy);
   assign go = (cal | busy) & (taken == released);
+
+  // Delay the capture clock
+  // The decided rail reaches the capture flops one OR gate ahead of valid,
+  // which is less than their setup time in the slow library. Three kit delay
+  // cells put the clock about 1.7 ns behind the data there (0.54 to 0.66 ns
+  // each at 1.08 V and 125 C, against 0.25 ns of OR gate and 0.76 ns of
+  // setup). The flow must keep them (dont_touch).
+  (* keep *) sg13g2_dlygate4sd3_1 capture_delay_1 (.X(valid_1), .A(valid));
+  (* keep *) sg13g2_dlygate4sd3_1 capture_delay_2 (.X(valid_2), .A(valid_1));
+  (* keep *) sg13g2_dlygate4sd3_1 capture_delay_3 (.X(valid_late), .A(valid_2));
 
   // Release the reset on a clk edge
   // The flops clocked by valid see no clk, so they are cleared by alive,
@@ -77,10 +88,10 @@ module sar_engine (
     end
 
   // Capture each decision
-  // valid is the clock here. The decided rail is already high when valid
+  // The late valid is the clock here. The decided rail is high before it
   // rises, and the comparator holds it until go falls, which this same edge
   // causes, so the data is stable around the edge.
-  always_ff @(posedge valid or negedge ok_sync)
+  always_ff @(posedge valid_late or negedge ok_sync)
     if (!ok_sync) begin
       taken <= 1'b0;
       calibrated <= 1'b0;
@@ -120,7 +131,7 @@ module sar_engine (
     end
 
   // Update the code after the tenth decision
-  always_ff @(posedge valid or negedge alive)
+  always_ff @(posedge valid_late or negedge alive)
     if (!alive) begin
       code <= 10'd0;
       finish <= 1'b0;
@@ -130,7 +141,7 @@ module sar_engine (
     end
 
   // Rearm go once valid has fallen
-  always_ff @(negedge valid or negedge ok_sync)
+  always_ff @(negedge valid_late or negedge ok_sync)
     if (!ok_sync) begin
       released <= 1'b0;
       cal_done <= 1'b0;
@@ -142,7 +153,7 @@ module sar_engine (
   // Raise ready after the code, drop it after the next MSB
   // ready moves on the falling edge of valid, so code has settled for the
   // comparator's clear time before ready rises.
-  always_ff @(negedge valid or negedge alive)
+  always_ff @(negedge valid_late or negedge alive)
     if (!alive) ready <= 1'b0;
     else ready <= finish;
 
