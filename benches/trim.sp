@@ -21,16 +21,16 @@ bgo go_f 0 v = v(free) > 0.5 ? v(strobe) : v(go)
 
 * input: both sides at vcm through the top-plate switches during the search,
 * then slow ramps of the difference, at the found code and then at code 64
-vramp ramp 0 pwl(0u 0m 3.5u 0m 3.501u -2m 6.5u 2m 9.5u -2m 9.7u -20m 11.7u 20m)
-vinp inp_source 0 pwl(0u 0.4 3.5u 0.4 3.501u 0.399 6.5u 0.401 9.5u 0.399 9.7u 0.39 11.7u 0.41)
-vinn inn_source 0 pwl(0u 0.4 3.5u 0.4 3.501u 0.401 6.5u 0.399 9.5u 0.401 9.7u 0.41 11.7u 0.39)
+vramp ramp 0 pwl(0u 0m 3.5u 0m 3.501u -1m 5u 1m 6.5u -1m 6.7u -20m 8.7u 20m)
+vinp inp_source 0 pwl(0u 0.4 3.5u 0.4 3.501u 0.3995 5u 0.4005 6.5u 0.3995 6.7u 0.39 8.7u 0.41)
+vinn inn_source 0 pwl(0u 0.4 3.5u 0.4 3.501u 0.4005 5u 0.3995 6.5u 0.4005 6.7u 0.41 8.7u 0.39)
 xswp vinp vdda inp_source 0 sg13_hv_nmos w=10u l=0.45u ng=3
 xswn vinn vdda inn_source 0 sg13_hv_nmos w=10u l=0.45u ng=3
 xcdp vinp 0 cap_cmim w=65u l=65u
 xcdn vinn 0 cap_cmim w=65u l=65u
 
-* trim code: the engine's, or code 64 from 9.5 us
-vforce force 0 pwl(0 0 9.5u 0 9.501u 1)
+* trim code: the engine's, or code 64 from 6.5 us
+vforce force 0 pwl(0 0 6.5u 0 6.501u 1)
 btf0 tf0 0 v = v(force) > 0.5 ? 0 : v(t0)
 btf1 tf1 0 v = v(force) > 0.5 ? 0 : v(t1)
 btf2 tf2 0 v = v(force) > 0.5 ? 0 : v(t2)
@@ -73,9 +73,9 @@ xeng clk en rst_n ok cmp_p cmp_n pd go sample cal d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 
 .save v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6)
 
 * Start from the supply ramp with no operating point, and hold the step to
-* 0.5 ns, because a run that meets the enable-delay snap with a longer step
+* 0.5 ns, because a run that enters the enable-delay detector with a longer step
 * stops (doc/notes/benches.md).
-.tran 0.5n 11.7u 0 0.5n uic
+.tran 0.5n 8.7u 0 0.5n uic
 
 .control
 run

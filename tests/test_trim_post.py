@@ -22,30 +22,44 @@ def ramp_at(time):
     return np.interp(time, [point[0] for point in RAMP], [point[1] for point in RAMP])
 
 
-def write_trace(path, code=70, trip=0.3e-3, hysteresis=0.1e-3, offset=-7e-3, calibrated=4e-6, spacing=120e-9, free=FREE):
-    """Decisions of a comparator with known trip points every spacing seconds."""
-    times = list(np.arange(0, 14.2e-6, 1e-9))
+def write_trace(path, code=70, trip=0.3e-3, hysteresis=0.1e-3, offset=-7e-3, calibrated=4e-6, spacing=120e-9, free=FREE,
+                supply_ramp=None, two_rail=()):
+    """Decisions of a comparator with known trip points every spacing seconds.
+
+    supply_ramp, a pair of ok and cal rise times, writes the slow-vdda variant:
+    no forced code and no wide ramp, and ok, cal and vdda columns with vdda
+    rising 0.33 V/us. two_rail lists decisions, counted from the first, that
+    raise both rails.
+    """
+    times = list(np.arange(0, 14.2e-6 if supply_ramp is None else FORCE, 1e-9))
     rows = []
     valid_at = np.arange(1e-6, 14.15e-6, spacing)
     decisions = {}
     for when in valid_at:
         rising = ramp_at(when + 1e-8) > ramp_at(when - 1e-8)
-        forced = when > FORCE
+        forced = supply_ramp is None and when > FORCE
         level = offset if forced else trip + (hysteresis / 2 if rising else -hysteresis / 2)
         decisions[round(when * 1e9)] = ramp_at(when) > level
     for time in times:
         nanosecond = round(time * 1e9)
         start = max((key for key in decisions if key <= nanosecond), default=None)
         high = start is not None and nanosecond - start < 20
-        kept = high and decisions[start]
-        dropped = high and not decisions[start]
+        both = high and sorted(decisions).index(start) in two_rail
+        kept = high and (decisions[start] or both)
+        dropped = high and (not decisions[start] or both)
         value = ramp_at(time)
         row = [time, VDD if time > 0.5e-6 else 0, VDD if calibrated and time > calibrated else 0,
                1.0 if time > free else 0.0, 1.0 if time > FORCE else 0.0, value, VDD * kept, VDD * dropped, 0.4 + value / 2, 0.4 - value / 2]
         row += [VDD * (code >> bit & 1) for bit in range(7)]
+        if supply_ramp is not None:
+            del row[4]
+            row += [VDD if time > supply_ramp[0] else 0, VDD if time > supply_ramp[1] else 0, min(time * 0.33e6, 3.3)]
         rows.append(row)
     names = ["time", "v(en)", "v(cal_done)", "v(free)", "v(force)", "v(ramp)", "v(cmp_p)", "v(cmp_n)", "v(vinp)", "v(vinn)"]
     names += [f"v(t{bit})" for bit in range(7)]
+    if supply_ramp is not None:
+        names.remove("v(force)")
+        names += ["v(ok)", "v(cal)", "v(vdda)"]
     with open(path, "w") as handle:
         handle.write("".join(f" {name:<17}" for name in names) + "\n")
         for row in rows:
@@ -53,11 +67,11 @@ def write_trace(path, code=70, trip=0.3e-3, hysteresis=0.1e-3, offset=-7e-3, cal
     return path
 
 
-def run(path, vdd=VDD):
+def run(path, vdd=VDD, options=()):
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     if vdd is not None:
         environment["SIGNOFF_VDD"] = str(vdd)
-    done = subprocess.run([sys.executable, str(SCRIPT), str(path)], capture_output=True, text=True, env=environment, cwd=ROOT)
+    done = subprocess.run([sys.executable, str(SCRIPT), *options, str(path)], capture_output=True, text=True, env=environment, cwd=ROOT)
     figures = {}
     for line in done.stdout.splitlines():
         name, equals, value = line.partition(" = ")
@@ -78,6 +92,7 @@ def test_known_trip_points(known):
     assert figures["residual_mv"] == pytest.approx(0.3, abs=0.09)
     assert figures["hysteresis_mv"] == pytest.approx(0.1, abs=0.17)
     assert figures["offset_mv"] == pytest.approx(-7.0, abs=0.9)
+    assert figures["two_rail_votes"] == 0
 
 
 def test_negative_residual_is_a_magnitude_and_signs_hold(tmp_path):
@@ -119,3 +134,44 @@ def test_strobe_before_calibration_fails(tmp_path):
     assert status != 0
     assert not figures
     assert "before calibration ended" in output
+
+
+def test_slow_supply_known_answer(tmp_path):
+    path = write_trace(tmp_path / "trace.txt", code=66, trip=-0.4e-3, hysteresis=0.2e-3, supply_ramp=(2e-6, 3e-6))
+    status, figures, output = run(path, options=["--ramp"])
+    assert status == 0, output
+    assert figures["trim_code"] == 66
+    assert figures["residual_mv"] == pytest.approx(0.4, abs=0.09)
+    assert figures["hysteresis_mv"] == pytest.approx(0.2, abs=0.17)
+    assert figures["cal_wait_us"] == pytest.approx(1.0, abs=0.01)
+    assert figures["cal_vdda_v"] == pytest.approx(0.99, abs=0.01)
+    assert "offset_mv" not in figures
+
+
+def test_slow_supply_search_before_ok_is_negative(tmp_path):
+    path = write_trace(tmp_path / "trace.txt", supply_ramp=(3.5e-6, 1.5e-6))
+    status, figures, output = run(path, options=["--ramp"])
+    assert status == 0, output
+    assert figures["cal_wait_us"] == pytest.approx(-2.0, abs=0.01)
+    assert figures["cal_vdda_v"] == pytest.approx(0.495, abs=0.01)
+
+
+def test_slow_supply_without_ok_fails(tmp_path):
+    path = write_trace(tmp_path / "trace.txt", supply_ramp=(20e-6, 3e-6))
+    status, figures, output = run(path, options=["--ramp"])
+    assert status != 0
+    assert not figures
+    assert "ok never rises" in output
+
+
+def test_slow_supply_missing_file_fails(tmp_path):
+    status, figures, _ = run(tmp_path / "absent.txt", options=["--ramp"])
+    assert status != 0
+    assert not figures
+
+
+def test_two_rail_votes_are_counted_during_the_search_only(tmp_path):
+    path = write_trace(tmp_path / "trace.txt", two_rail=(0, 5, 7, 30))
+    status, figures, output = run(path)
+    assert status == 0, output
+    assert figures["two_rail_votes"] == 3
