@@ -2,23 +2,42 @@
 
 IVERILOG = iverilog -g2012
 BUILD = build
+STDCELLS = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+CELL_MODELS = -l $(STDCELLS)/sg13g2_stdcell.v -l $(STDCELLS)/sg13g2_udp.v
 
-.PHONY: all engine netlists convert signoff python-packages test test-engine test-python
+# Icarus ignores specify blocks and says 'sorry' for each ifnone path of the
+# kit's cell models, so those lines are dropped from its messages.
+QUIET_SORRY = grep -v 'sorry: ifnone with an edge-sensitive path' $@.log || true
 
-all: engine netlists
+.PHONY: all engine netlists layout picture convert signoff rules python-packages test test-engine test-python \
+	crossings crossings-blocks crossings-trim mismatch-30 mismatch-30-trimdac mismatch-30-trim
+
+all: engine netlists layout
 
 engine: $(BUILD)/engine/sar_engine.vvp
 
 netlists:
 	python3 circuits/gen_cdac.py
 
+layout: $(BUILD)/layout/core.gds
+
+$(BUILD)/layout/core.gds: layout/core.py circuits/core.sp circuits/bias.sp circuits/trimdac.sp circuits/comparator.sp
+	mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd out=$@ -r layout/core.py
+
+# the committed picture of the layout
+picture: $(BUILD)/layout/core.gds
+	klayout -zz -rd gds=$< -rd png=doc/core_layout.png -r layout/picture.py
+
 $(BUILD)/engine/sar_engine.vvp: rtl/sar_engine.sv
 	mkdir -p $(dir $@)
-	$(IVERILOG) -o $@ $<
+	$(IVERILOG) -s sar_engine -o $@ $< $(CELL_MODELS) 2> $@.log || { cat $@.log; exit 1; }
+	$(QUIET_SORRY)
 
 $(BUILD)/engine/tb_sar_engine.vvp: tests/engine/tb_sar_engine.sv rtl/sar_engine.sv
 	mkdir -p $(dir $@)
-	$(IVERILOG) -s tb_sar_engine -o $@ $^
+	$(IVERILOG) -s tb_sar_engine -o $@ $^ $(CELL_MODELS) 2> $@.log || { cat $@.log; exit 1; }
+	$(QUIET_SORRY)
 
 test-engine: $(BUILD)/engine/tb_sar_engine.vvp
 	vvp -n $<
@@ -34,5 +53,40 @@ test: test-engine test-python
 convert: all
 	signoff sim signoff/pipsar.toml adc --corner tt
 
+rules:
+	@test -n "$$PYTHON_EXE" || { echo "rules: PYTHON_EXE is not set"; exit 1; }
+	@test -f $(BUILD)/layout/core.gds || { echo "rules: $(BUILD)/layout/core.gds is missing"; exit 1; }
+	@status=0; \
+	"$$PYTHON_EXE" layout/rules/latchup.py $(BUILD)/layout/core.gds core || status=1; \
+	"$$PYTHON_EXE" layout/rules/wide_space.py $(BUILD)/layout/core.gds core || status=1; \
+	exit $$status
+
 signoff: all
 	signoff run signoff/pipsar.toml
+
+# Sweeps outside CI, each run on two cores
+# Run them with make -k, so that a part whose rows fail does not stop the next.
+
+CROSSINGS = ss_hot,ff_cold,ff_hot_low,ss_cold_high
+CROSSINGS_CONFIG = benches/crossings/crossings.toml
+JOBS = 2
+
+crossings: crossings-blocks crossings-trim
+
+crossings-blocks: all
+	signoff sim $(CROSSINGS_CONFIG) comp trimdac bias bias_loop --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out $(BUILD)/signoff/crossings-blocks
+
+# signoff sim takes no fewer than two samples, so the trim run has two seeds.
+crossings-trim: all
+	signoff sim $(CROSSINGS_CONFIG) trim --corner $(CROSSINGS) --samples 2 -j $(JOBS) --out $(BUILD)/signoff/crossings-trim
+
+mismatch-30: mismatch-30-trimdac mismatch-30-trim
+	python3 benches/mismatch_summary.py $(BUILD)/signoff/mismatch-30-trimdac/spec/values.csv $(BUILD)/signoff/mismatch-30-trim/spec/values.csv
+
+mismatch-30-trimdac: all
+	signoff sim signoff/pipsar.toml trimdac --corner tt --samples 30 -j $(JOBS) --out $(BUILD)/signoff/mismatch-30-trimdac
+	python3 benches/mismatch_summary.py --require trim_step_mismatch -- $(BUILD)/signoff/mismatch-30-trimdac/spec/values.csv
+
+mismatch-30-trim: all
+	signoff sim signoff/pipsar.toml trim --corner tt --samples 30 -j $(JOBS) --out $(BUILD)/signoff/mismatch-30-trim
+	python3 benches/mismatch_summary.py --require offset_before_trim trim_residual -- $(BUILD)/signoff/mismatch-30-trim/spec/values.csv

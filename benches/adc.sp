@@ -16,6 +16,9 @@ ven en 0 pwl(0 0 0.5u 0 0.501u {vdd})
 vclk clk 0 pulse(0 {vdd} 0 1n 1n 499n 1u)
 
 * input: full-scale 490 kHz sine until calibration ends, then code centres 32 169 306 443 580 717 854 991
+* The levels repeat every 8 us, and the run lasts for nine conversions, so all
+* eight levels are converted even when ok misses a clk edge and the search
+* ends a microsecond late.
 vsine sine 0 sin(0 0.8 490k)
 vlevels levels 0 pwl(0.000u 0.749219 0.500u 0.749219 0.501u -0.749219 1.500u -0.749219 1.501u -0.535156
 + 2.500u -0.535156 2.501u -0.321094 3.500u -0.321094 3.501u -0.107031 4.500u -0.107031 4.501u 0.107031
@@ -41,8 +44,8 @@ xeng clk en rst_n ok cmp_p cmp_n pd go sample cal d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 
 .csparam vdda_rail={vdda}
 * Start from the supply ramp with no operating point, because the operating
 * point fails at ss_cold and ff_hot, and hold the step to 0.5 ns, because a run
-* that meets the enable-delay snap with a longer step stops (doc/notes/benches.md).
-.tran 0.5n 12.85u 0 0.5n uic
+* that enters the enable-delay detector with a longer step stops (doc/notes/benches.md).
+.tran 0.5n 13.85u 0 0.5n uic
 
 .control
 run

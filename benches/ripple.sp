@@ -9,9 +9,11 @@ vvdda vdda_quiet 0 pwl(0 0 50n {vdda})
 vsquare0 square0 0 pulse(-1 1 0 2n 2n 48n 100n)
 vsquare1 square1 0 pulse(-1 1 33.3n 2n 2n 48n 100n)
 vsquare2 square2 0 pulse(-1 1 66.7n 2n 2n 48n 100n)
-vwindow0 window0 0 pwl(0 0 7.8u 0 7.802u 1 8.8u 1 8.802u 0)
-vwindow1 window1 0 pwl(0 0 8.8u 0 8.802u 1 9.8u 1 9.802u 0)
-vwindow2 window2 0 pwl(0 0 9.8u 0 9.802u 1 11u 1)
+* Each window opens 70 ns before the clk edge that starts its conversion, and
+* closes after ready, which comes 0.74 to 0.85 us after that edge on the drawn core.
+vwindow0 window0 0 pwl(0 0 7.93u 0 7.932u 1 8.93u 1 8.932u 0)
+vwindow1 window1 0 pwl(0 0 8.93u 0 8.932u 1 9.93u 1 9.932u 0)
+vwindow2 window2 0 pwl(0 0 9.93u 0 9.932u 1 11u 1)
 bripple vdda vdda_quiet v = 0.01*(v(square0)*v(window0) + v(square1)*v(window1) + v(square2)*v(window2))
 vvref vref_source 0 0.8
 rref vref_source vref 10
@@ -39,8 +41,8 @@ xeng clk en rst_n ok cmp_p cmp_n pd go sample cal d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 
 
 * Start from the supply ramp with no operating point, because the operating
 * point fails at ss_cold and ff_hot, and hold the step to 0.5 ns, because a run
-* that meets the enable-delay snap with a longer step stops (doc/notes/benches.md).
-.tran 0.5n 10.9u 0 0.5n uic
+* that enters the enable-delay detector with a longer step stops (doc/notes/benches.md).
+.tran 0.5n 10.95u 0 0.5n uic
 
 .control
 run

@@ -119,8 +119,10 @@ with ``signoff sim signoff/pipsar.toml comp --corner CORNER`` or as part of
      - ok also requires vdda above a threshold, which the bias bench put at
        2.63, 2.73 and 2.48 V at tt, ss_cold and ff_hot, and ok falls again
        below 2.59 to 2.78 V. The engine calibrates again when ok falls.
-     - ``bias`` ok_vdda_v; a trim run during a slow vdda ramp is not built
-       yet and is listed in signoff/pending
+     - ``bias`` ok_vdda_v; ``trim_ramp``, a trim run with en high and clk
+       running while vdda rises over 10 us, rows vdda_ramp_calibration and
+       vdda_ramp_waits_for_ok at every corner (cal rose 1.41 to 1.61 us
+       after ok, residual 0.20 to 0.24 mV, schematic)
    * - S2
      - Rows that need the extracted core can pass on its schematic.
      - serious
@@ -148,26 +150,41 @@ with ``signoff sim signoff/pipsar.toml comp --corner CORNER`` or as part of
        The losing rail reached 0.8 V at 0.8 mV and 2.6 V at 0 V, above
        lsdown's threshold, so a vote can be taken from the losing rail.
      - serious
-     - Not made yet.
-     - not built yet (signoff/pending)
+     - A filter after the output latch: each output's PMOS takes its source
+       from the other latch node, so it conducts only once its own node is a
+       threshold below the other. The new comp bench figure both_high_v was
+       2.09 V at ff_hot on the old comparator and 26 to 39 uV on the new one
+       at the three corners (schematic).
+     - ``comp`` both_high_v, row one_hot_outputs, at every corner
    * - R2
      - The capture flops are clocked by valid, the OR of the rails they
        sample, with less delay than their setup time at the slow corner.
      - serious
-     - Not made yet.
-     - not built yet (signoff/pending)
+     - The capture clock passes three instantiated sg13g2_dlygate4sd3_1
+       cells, about 1.7 ns in the slow library against 1.0 ns of OR gate and
+       setup. Icarus runs them without delay, so the benches are unchanged.
+     - ``make test-engine``; the flow's setup check of the capture flops is
+       not built yet (signoff/pending)
    * - R3
      - Under mismatch the 63 to 64 carry of the trim DAC reached 0.67 mV at
-       ff_hot, against 0.6 mV. The trimdac bench runs nominal devices only.
+       ff_hot, against 0.6 mV. The trimdac bench ran nominal devices only.
      - serious
-     - Not made yet.
-     - not built yet (signoff/pending)
+     - Bits 3 to 6 drive 15 unary segments of eight units, so a carry swaps
+       one segment for seven units, and each unit is W 0.4 um, L 20 um. The
+       largest step under mismatch was 0.41 to 0.44, 0.34 to 0.38 and 0.50
+       to 0.53 mV over five seeds at tt, ss_cold and ff_hot, and at most
+       0.553 mV over 30 seeds at ff_hot (schematic).
+     - row trim_step_mismatch (five seeds at every corner);
+       ``make mismatch-30``
    * - R4
      - comp.delay_ns stops at the third stage, the output latch's resolve
        time is not printed, and wrong decisions gate nothing.
      - moderate
-     - Not made yet.
-     - not built yet (signoff/pending)
+     - The README says that delay_ns ends at the third stage's crossing. The
+       comp bench prints resolve_ns, from rdy to the winning output at half
+       vdda at 0.8 mV (1.1 to 2.3 ns), and the row comparator_decisions holds
+       wrong_decisions at 0.
+     - ``comp`` resolve_ns and wrong_decisions at every corner
    * - R5
      - Transient runs stop with 'timestep too small' at comparator
        decisions, and the converter's operating point fails at ss_cold and
@@ -176,13 +193,46 @@ with ``signoff sim signoff/pipsar.toml comp --corner CORNER`` or as part of
      - The adc, ripple and trim runs start from a 50 ns supply ramp with no
        operating point and hold the step to 0.5 ns. Every stop seen was at
        the enable-delay snap entered with a step of 1 to 5 ns
-       (doc/notes/benches.md). Whether the 0.40 mV residual of trim tt
-       sample 4 comes from a vote taken from the losing rail is not
-       investigated yet.
+       (doc/notes/benches.md). The 0.40 mV residual of trim tt sample 4 did
+       come from the losing rail: in the CI trace all three votes at code 76
+       had both rails high with cmp_n first, so bit 2 was cleared and the
+       search ended at 75. The trim bench now counts such votes
+       (two_rail_votes): 3 of 21 in four tt seeds and 8 to 10 of 21 in every
+       ff_hot seed of that CI run. With the one-hot outputs the same seed
+       ends at code 74 with 0.16 mV, within half a step plus the hysteresis,
+       and no such vote.
      - every ``adc``, ``ripple`` and ``trim`` run finishing at tt, ss_cold
-       and ff_hot in ``signoff run signoff/pipsar.toml``
+       and ff_hot in ``signoff run signoff/pipsar.toml``; ``trim``
+       two_rail_votes, row search_votes_one_rail
    * - R6
      - The bias core's loop stability is shown only by transients.
      - moderate
-     - Not made yet.
-     - not built yet (signoff/pending)
+     - No circuit change was needed. The loop gain, opened at the gate of xm2
+       with voltage and current injection, has a phase margin of 74.3, 75.1
+       and 74.2 degrees at tt, ss_cold and ff_hot and 72 to 77 degrees at the
+       crossings (schematic). Without xcc the same bench gives -42 degrees.
+     - ``bias_loop``, row bias_loop_margin at every corner
+   * - L1
+     - Wire loads of the drawn core. The schematic allowed 5 fF on s2a, s2b,
+       thp and thn and 20 fF on lata and latb. The first extracted core
+       carried 15 to 35 fF on the second and third stage, the reset coupled
+       more into latb than into lata, the ramp of the enable delay carried
+       8 fF more, and unequal coupling from dn and dp into la and lb turned
+       the output latch the wrong way at -0.8 mV.
+     - serious
+     - Signal nets keep an empty track on either side and lie next to their
+       devices, and the differential rows are mirrored. The ramp current is
+       0.75 uA for the drawn load. The output latch wiring is made
+       symmetric (doc/notes/layout.md).
+     - ``comp`` in signoff/core.toml (core_delay) and in signoff/pipsar.toml
+       on the extracted core at every corner
+   * - T1
+     - On the drawn core with the segmented trim DAC, the trim search of tt
+       samples 2, 3 and 5 and ff_hot samples 1, 4 and 5, and of the slow
+       vdda ramp at ff_hot, ends with the trip more than 1 mV from zero. The
+       search starts about 1.5 us after pd falls, while the DAC is still
+       settling (doc/notes/core.md).
+     - serious
+     - Not made yet. Calibration must wait until the trim DAC has settled.
+     - ``trim`` and ``trim_ramp`` rows trim_residual and
+       vdda_ramp_calibration, listed in signoff/pending

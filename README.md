@@ -17,29 +17,39 @@ pipsar is a 10-bit, 1 MS/s asynchronous successive-approximation ADC macro for I
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), simulated by `signoff run signoff/pipsar.toml` as `.ci/run` calls it, in a run on a fresh clone of commit "Copy the drawn core's locked limits". The model rows, the logic bench and the flow are not built yet.
+Every figure below comes from the drawn core's extracted netlist with the cdac, level shifters and engine around it, simulated by `signoff run signoff/pipsar.toml` and `signoff run signoff/core.toml` as `.ci/run` calls them, in a run on a fresh clone of commit "List the trim rows that the drawn core misses at ff_hot". In that run the ripple bench gave no figure at ff_hot, because its conversions, 0.85 us long on the drawn core, straddled the ripple windows. The windows now open 70 ns before each conversion, and the ff_hot figure is from `signoff sim signoff/pipsar.toml ripple --corner ff_hot` with that bench (extracted core). The model rows, the logic bench and the flow are not built yet.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | code error of eight DC inputs after calibration | at most 2 LSB | 0 | 0 | 0 |
-| first valid code after enable | at most 10 us | 5.10 | 5.06 | 5.15 |
-| power from both rails at 1 MS/s | at most 400 uW | 290 (270 simulated plus the 20 uW engine allowance; vref 9.4 uW beside it) | | |
-| mid-scale code shift under 20 mVpp, 10 MHz ripple | at most 1 LSB | 0 | 0 | 0 |
-| residual offset after trim, largest of 5 seeds | at most 0.8 mV | 0.40 (0.08 to 0.40) | 0.16 (0.0004 to 0.16) | 0.40 (0.0005 to 0.40) |
-| offset before trim at code 64, 5 seeds (reported only) | | -4.9 to 2.3 | -2.6 to 2.2 | -7.2 to 2.4 |
-| comparator delay at 0.8 mV | at most 25 ns | 12.5 | 15.5 | 10.3 |
-| output level before the enable delay ends | at most 0.3 V | 0.10 mV | 0.09 mV | 0.09 mV |
-| enable delay after a 1.5 ns en-low pulse (the project's own row) | at least 45 ns | 56.1 | 53.7 | 62.8 |
-| highest npn13G2 Vce | at most 1.5 V | 1.18 | 1.22 | 1.13 |
+| first valid code after enable | at most 10 us | 6.28 | 6.24 | 6.35 |
+| power from both rails at 1 MS/s | at most 400 uW | 316 (296 simulated plus the 20 uW engine allowance; vref 9.2 uW beside it) | | |
+| mid-scale code shift under 20 mVpp, 10 MHz ripple | at most 1 LSB | 1 | 1 | 1 |
+| residual offset after trim, largest of 5 seeds | at most 0.8 mV | not met: 3 of 5 seeds end more than 1 mV off (0.04 and 0.44 mV for the other two) | 0.44 (0.12 to 0.44) | not met: 3 of 5 seeds end more than 1 mV off (0.44 and 0.76 mV for the other two) |
+| offset before trim at code 64, 5 seeds (reported only) | | -2.2 to 2.6 (two seeds) | -2.3 to 2.6 | -2.0 and -1.9 (two seeds) |
+| trim search votes with both rails high | 0 (the project's own row) | 0 (two seeds give figures) | 0 | 0 (two seeds give figures) |
+| residual offset after a search during a 10 us vdda ramp | at most 0.8 mV (the project's own row) | 0.12 | 0.20 | not met: the search ends more than 1 mV off |
+| time from ok to the search start during that ramp | at least 0 (the project's own row) | 1.37 us | 1.24 us | no figure, the run fails as above (its log gives 1.44 us) |
+| comparator delay at 0.8 mV (delay_ns, to the third stage's crossing) | at most 25 ns | 21.3 | 23.3 | 20.8 |
+| output latch resolve time after rdy at 0.8 mV (reported only) | | 4.0 | 2.8 | 6.1 |
+| output level before the enable delay ends | at most 0.3 V | 9 uV | 8 uV | 26 uV |
+| lower output after the enable delay (the project's own row) | at most 0.3 V | 51 uV | 42 uV | 62 uV |
+| wrong decisions in the comp bench (the project's own row) | 0 | 0 | 0 | 0 |
+| enable delay after a 1.5 ns en-low pulse (the project's own row) | at least 45 ns | 57.2 | 47.5 | 63.0 |
+| highest npn13G2 Vce | at most 1.5 V | 1.15 | 1.19 | 1.10 |
 | largest trim step | at most 0.6 mV | 0.40 | 0.33 | 0.49 |
-| trim range about code 64 | at least 18 mV | 25.1 | 20.7 | 30.6 |
+| largest trim step, 5 mismatch seeds (the project's own row) | at most 0.6 mV | 0.43 (0.40 to 0.43) | 0.36 (0.33 to 0.36) | 0.52 (0.49 to 0.52) |
+| trim range about code 64 | at least 18 mV | 25.0 | 20.7 | 30.5 |
 | bias start-up to 5% | at most 1 us | 0.48 | 0.56 | 0.40 |
+| bias loop phase margin (the project's own row) | at least 45 degrees | 71.0 | 71.8 | 71.0 |
+| first decision of the analog top for +0.2 V and -0.2 V (the project's own row) | 0 wrong | 0 | | |
+| drawn core: DRC errors, LVS, delay at 0.8 mV (signoff/core.toml) | 0, match, at most 25 ns | 0, match, 21.3 | 23.3 | 20.8 |
 
-The adc, ripple and trim runs start from a 50 ns supply ramp with no operating point and hold their time step to 0.5 ns, which lets every run finish at every corner (doc/notes/benches.md). The offset before trim is read from a fast ramp, one decision per 2.4 mV, so it is coarse. The stretch goal of 0.4 mV residual offset is missed by 0.0007 mV (0.4007 mV at ff_hot sample 2, and 0.4006 mV at tt samples 1 and 4). The planted fault, the comparator's inputs swapped, is caught by function_tt: its adc run gives code 0 for every positive input and 1023 for every negative one (code error 991 LSB). The bias bench puts the vdda threshold of ok at 2.63, 2.73 and 2.48 V at tt, ss_cold and ff_hot.
+delay_ns runs from the input step to the crossing of the third stage's outputs thp and thn. The output latch then decides once the enable delay ends, and resolve_ns is the time from rdy to the winning output at half vdda. The adc, ripple and trim runs start from a 50 ns supply ramp with no operating point and hold their time step to 0.5 ns, which lets every run finish at every corner (doc/notes/benches.md). The offset before trim is read from a fast ramp, one decision per 2.4 mV, so it is coarse. On the drawn core the trim search misses at tt and ff_hot: it starts about 1.5 us after power-up while the segmented trim DAC is still settling, so the code it finds is off once the DAC has settled (doc/notes/core.md). Those rows stand in `signoff/pending`. The planted fault, the comparator's inputs swapped, is caught by input_polarity: both first decisions take the wrong rail (polarity_errors 4). The bias bench puts the vdda threshold of ok at 2.63, 2.73 and 2.48 V at tt, ss_cold and ff_hot.
 
 ## Getting started
 
-You need the tools of this machine kind: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Icarus Verilog 13, GNU make, python3 with NumPy, and the sign-off command `signoff`. `signoff` is a tool this project needs and does not contain. It judges every row of the specification, and only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+You need the tools of this machine kind: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Icarus Verilog 13, KLayout 0.30 with its Python module behind `$PYTHON_EXE`, GNU make, python3 with NumPy, and the sign-off command `signoff`. `signoff` is a tool this project needs and does not contain. It judges every row of the specification, and only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 Two commands do all the set-up on a fresh machine:
 
@@ -89,16 +99,52 @@ code changes only when the tenth decision is captured. ready rises on the next f
 
 Each row of the specification is printed by one bench. Every bench takes its supplies from the corner (`{vdd}` and `{vdda}`), drives the logic through the real engine where one is needed, and loads each block with its next stage.
 
-| Bench | Deck | What it runs | Figures | CPU time of one run |
+| Bench | Deck | What it runs | Figures | Wall time of one run in CI |
 |---|---|---|---|---|
-| adc | benches/adc.sp, benches/adc_post.py | pipsar_analog with the engine through d_cosim, inputs through 50 ohm, vref behind 10 ohm with 100 nF, a full-scale 490 kHz sine until calibration ends, then the centres of codes 32, 169, 306, 443, 580, 717, 854 and 991 in turn at 1 MS/s | code_error_lsb, first_code_us, power_uw (with the 20 uW engine allowance from vdd added), vref_power_uw | about 36 minutes beside the other benches |
-| ripple | benches/ripple.sp, benches/ripple_post.py | the same converter at the centre of code 512, three conversions on a quiet vdda, then one at each of three phases of a 20 mVpp, 10 MHz square ripple with 2 ns edges | code_shift_lsb, quiet_code | about 31 minutes beside the other benches |
-| trim | benches/trim.sp, benches/trim_post.py | core with level shifters and the engine, both inputs from vcm through the top-plate switch and loaded by 6.3 pF, the engine's search, then one decision every 120 ns while the input ramps up and down at the found code and up at code 64 | residual_mv, offset_mv, hysteresis_mv, trim_code | 8 to 13 minutes beside the other benches |
-| comp | benches/comp.sp | core, 400 mV to 0.8 mV steps both ways with a 5 ns en-low pulse, 0 V and 50 uV, a 1.5 ns en-low pulse, a vdda step while en is high, power-up and power-down with an overdrive | delay_ns, null_leak_v, vce_max_v, enable_short_ns | about 1 minute |
-| trimdac | benches/trimdac.sp | core at DC, trip point at each of the 128 trim codes | step_mv, range_mv | 0.5 to 1.5 minutes |
+| adc | benches/adc.sp, benches/adc_post.py | pipsar_analog with the engine through d_cosim, inputs through 50 ohm, vref behind 10 ohm with 100 nF, a full-scale 490 kHz sine until calibration ends, then the centres of codes 32, 169, 306, 443, 580, 717, 854 and 991 in turn at 1 MS/s | code_error_lsb, first_code_us, power_uw (with the 20 uW engine allowance from vdd added), vref_power_uw | 43 to 46 minutes |
+| ripple | benches/ripple.sp, benches/ripple_post.py | the same converter at the centre of code 512, three conversions on a quiet vdda, then one at each of three phases of a 20 mVpp, 10 MHz square ripple with 2 ns edges | code_shift_lsb, quiet_code | 35 to 36 minutes |
+| trim | benches/trim.sp, benches/trim_post.py | core with level shifters and the engine, both inputs from vcm through the top-plate switch and loaded by 6.3 pF, the engine's search, then one decision every 120 ns while the input ramps up and down at the found code and up at code 64 | residual_mv, offset_mv, hysteresis_mv, trim_code, two_rail_votes (search votes taken while both rails were high) | 9 to 13 minutes |
+| trim_ramp | benches/trim_ramp.sp, benches/trim_post.py --ramp | the trim bench's circuit with vdda rising from 0 over 10 us while en is high and clk runs, then the up and down ramps at the found code | residual_mv, cal_wait_us (ok rising to cal rising), cal_vdda_v, two_rail_votes | 11 to 12 minutes |
+| polarity | benches/polarity.sp | pipsar_analog with its controls held by sources, one MSB decision after sampling +0.2 V and one after -0.2 V | polarity_errors | 3.5 minutes |
+| comp | benches/comp.sp | core, 400 mV to 0.8 mV steps both ways with a 5 ns en-low pulse, 0 V and 50 uV, a 1.5 ns en-low pulse, a vdda step while en is high, power-up and power-down with an overdrive | delay_ns, resolve_ns, null_leak_v, both_high_v, wrong_decisions, vce_max_v, enable_short_ns | 2 to 4 minutes |
+| trimdac | benches/trimdac.sp | core at DC, trip point at each of the 128 trim codes | step_mv, range_mv | 1 to 2.5 minutes, five mismatch seeds at each corner besides the nominal run |
+| bias_loop | benches/bias_loop.py | bias core with its loop opened at the gate of xm2 (found by its nets in the drawn core), voltage and current injection (Middlebrook), 1 Hz to 100 GHz | phase_margin_deg, unity_gain_mhz, loop_gain_db | 12 to 21 seconds |
 | bias | benches/bias.sp | power-up from pd, and a 10 us ramp of vdda | startup_us, ok_vdda_v | 4 seconds |
 
-The trim bench runs five fixed mismatch seeds at each corner, every other bench one run at each corner. The times in the table are the wall times of each run in the CI run that made the results above, each ngspice on one thread with up to eight runs sharing the eight cores: 357 minutes in all for the 30 runs. The 0.5 ns step limit that lets every run finish costs time, and the speed-ups tried (doc/notes/benches.md) made runs stop, so the whole .ci/run took 80 minutes and 369 CPU-minutes on 8 cores, against the plan's 30 minutes and 200 CPU-minutes. The fault check reruns the adc bench at tt alone after the other runs, and that run took 31 minutes. This budget is not met and stands in `signoff/pending`; on a machine with two cores CI would exceed its 120-minute limit. signoff/pipsar.toml doubles every time-out (patience = 2) so that a converter run beside the others is not cut off.
+The trim and trimdac benches run five fixed mismatch seeds at each corner besides, for trimdac, the nominal run, and every other bench one run at each corner (polarity at tt only). The times in the table are the wall times of each run in the CI run that made the results above, each ngspice on one thread with up to eight runs sharing the eight cores and a few other runs beside them. The whole .ci/run took 68 minutes and 401 CPU-minutes, against the plan's 30 minutes and 200 CPU-minutes, because the adc and ripple runs hold their step to 0.5 ns and every speed-up tried made runs stop (doc/notes/benches.md). This budget is not met and stands in `signoff/pending`; on a machine with two cores CI would exceed its 120-minute limit. signoff/pipsar.toml doubles every time-out (patience = 2) so that a converter run beside the others is not cut off. The planted fault now reruns only the 3.5-minute polarity bench.
+
+## Layout
+
+The core (bias, trim DAC and comparator) is drawn by layout/core.py, a klayout.db script that places the kit's PCells row by row from a table and wires each net on Metal3 tracks with Metal2 straps and Metal4 risers. The output latch and third-stage rows are wired as mirror images of themselves, so the paired nets see equal coupling. `make layout` writes build/layout/core.gds, and `make picture` redraws doc/core_layout.png from it. The core is 144.5 um by 616.1 um (0.089 mm2). signoff/core.toml checks it on its own (DRC in the kit's KLayout deck, LVS, and core_delay on the extracted core), and signoff/pipsar.toml simulates its extracted netlist in every converter and comparator bench. doc/notes/layout.md gives the floorplan, the matching and the failures met.
+
+The planted layout fault floating_ties (tests/faults/floating_ties.patch) leaves out the Via1 of every substrate and well tie, and LVS catches it.
+
+## Rule scripts
+
+Two of the kit's rules are also measured by the project's own scripts, because the kit's KLayout deck checks them only in part (doc/notes/rules.md). layout/rules/latchup.py checks LU.b: every part of an N+ area outside NWell lies within 20 um of a substrate tie. layout/rules/wide_space.py checks the space beside wide lines: 0.22 um on Metal1 wider than 0.3 um and 0.24 um on Metal2 to Metal5 wider than 0.39 um over a run above 1 um, 0.6 um where width and run pass 10 um, and 5 um on TopMetal2 wider than 5 um over a run above 50 um. Each takes a GDS file and a top cell, reads the layer numbers from the kit's sg13g2.lyp, prints each violation with its location in um, and ends with one figure.
+
+| Command | What it does |
+|---|---|
+| `make rules` | runs both scripts on build/layout/core.gds (top cell core) and fails when either finds a violation or cannot run, or when the file is missing |
+| `$PYTHON_EXE layout/rules/latchup.py GDS TOP` | prints `lub_violations` |
+| `$PYTHON_EXE layout/rules/wide_space.py GDS TOP` | prints `wide_space_violations` |
+
+Each script exits with 0 when clean, 1 on a violation and 2 when it cannot run (a missing or unreadable layout or layer map, a missing or empty top cell, or none of its layers drawn). `make test` runs their tests, which build small layouts at test time through `$PYTHON_EXE`.
+
+## Sweeps outside CI
+
+`make -k crossings` runs the comp, trimdac, bias and bias_loop benches, and two trim seeds, at four crossings defined in benches/crossings/crossings.toml. Each crossing pairs a transistor corner with passives of the other side: ss_hot (ss, 125 C, 1.14 V, 3.0 V, bcs), ff_cold (ff, -55 C, 1.26 V, 3.6 V, wcs), ff_hot_low (ff, 125 C, 1.14 V, 3.0 V, wcs) and ss_cold_high (ss, -55 C, 1.14 V, 3.6 V, bcs). `signoff sim` takes no fewer than two samples, so the trim part runs two seeds. `make -k mismatch-30` runs the trim and trimdac benches with 30 fixed seeds at tt and prints the offset sigma and largest offset, the worst residual and the worst step.
+
+The crossings below come from `make -k crossings-blocks` on the drawn core (extracted layout), the core as committed with this README. The trim seeds of `make crossings-trim` have not been run yet.
+
+| Crossing | trimdac step, range | bias start-up, ok threshold | bias loop margin | comp |
+|---|---|---|---|---|
+| ss_hot | 0.53, 33.0 mV | 0.39 us, 2.88 V | 71.5 deg | no figures: the 1.5 ns en-low pulse does not reach the comparator through the level shifter, so no enable delay follows it (delay 23.4 ns and no wrong decision before it) |
+| ff_cold | 0.31, 19.2 mV | 0.54 us, 2.38 V | no figure: the operating point of the loop deck ran over 20 minutes and was stopped | no figures: the operating point before the transient failed |
+| ff_hot_low | 0.44, 27.3 mV | 0.46 us, 2.29 V | 73.6 deg | no figures, as at ss_hot; before it, delay 28.2 ns against 25 ns, 7 wrong decisions and an enable delay of 89 ns |
+| ss_cold_high | 0.37, 23.1 mV | 0.43 us, 2.86 V | 68.7 deg | no figures, as at ss_hot; before it, delay 18.6 ns and no wrong decision |
+
+`make mismatch-30-trim` was run on the schematic of the same core (`signoff sim signoff/pipsar.toml trim --corner tt --samples 30 -j 3 --schematic`, because the drawn trim DAC was not ready then): the offset before trim has a sigma of 1.88 mV and a largest value of 4.47 mV (sample 5), and the worst residual after trim is 0.44 mV (sample 6), with no search vote taken on two rails. `make mismatch-30-trimdac` was run on the schematic before the layout key was set: the largest trim step over 30 seeds at tt is 0.390 to 0.463 mV (mean 0.423, sigma 0.019), and a 30-seed run at ff_hot (`signoff sim signoff/pipsar.toml trimdac --corner ff_hot --samples 30`) gave 0.477 to 0.553 mV. Neither has been run on the extracted core.
 
 ## Open items
 

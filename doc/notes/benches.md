@@ -54,3 +54,16 @@ Every run here is a hand rerun of a signoff run folder with stock ngspice 45, on
 - A limit only where it is needed was tried on trim tt sample 3: two 45 MHz sines in quadrature across 1 pF, gated by B-sources while go_h was high and neither output had risen, hold the step near 0.5 ns in that window alone. The run finished but took 711 s of CPU against 583 s for the plain 0.5 ns limit, because the enable delay fills most of each 120 ns strobe period and the sines add their own step cuts, so it was not kept.
 
 The cure sits in the benches, not in the circuit. A gentler snap in the one-shot (a weaker xsn, or a detector with less gain) might let the step control follow the regeneration without the global limit, and was not tried. The cost is run time. In the CI run that first used these settings, a trim run took 8 to 13 minutes beside the other benches (3 to 8 before), an adc or ripple run 31 to 36 minutes, and the faulted adc run 31 minutes alone. The whole .ci/run took 80 minutes and 369 CPU-minutes on 8 cores, well over the 30 minutes and 200 CPU-minutes planned.
+
+## Run time, fourth round
+
+Every run here is a hand rerun of a signoff run folder of the comparator with the one-hot output filter and without the enable-delay snap (doc/notes/core.md), stock ngspice 45 on one thread, with six to eleven runs sharing the eight cores. CPU times are those of that loaded machine. The project's settings are gear integration, reltol 1e-4, the supply-ramp start and a 0.5 ns maximum step.
+
+- Reference at the project's settings: the adc at tt took 1775 s (code error 0 LSB, first code 5.108 us, 291.0 uW), trim tt sample 3 525 s (code 59, residual 0.32 mV, hysteresis 0.15 mV) and sample 4 568 s (code 74, 0.16 mV).
+- Without the snap and with a 5 ns maximum step, the adc at tt finished in 1404 s with the same figures (0 LSB, 5.107 us, 291.3 uW), but trim tt sample 3 stopped at 3.355 us. Its saved nodes show the same place as before: the ramp at 1.66 V, dl1 falling through 2.1 V, rdy starting to rise and the output latch idle, after steps of 5 ns. Without the snap nothing there regenerates, so the stop does not need positive feedback, only a high-gain point entered with a long step.
+- xtrtol = 7 stopped every run tried: the adc at tt at 37 ns and trim tt sample 3 at 3.41 us with a 5 ns step, the adc at 3.03 us and the trim seed at 10.4 us with 0.5 ns.
+- Trapezoidal integration with a 5 ns step finished trim tt samples 1 and 3 (323 and 333 s), but stopped samples 2, 4 and 5 at 1.51, 2.22 and 2.12 us and the adc at ss_cold at 14 ns. It also moved sample 3's residual from 0.32 to 0.24 mV and its hysteresis from 0.15 to -0.01 mV.
+- The KLU solver made the adc slower: it had not finished after 2940 s, against 1775 s with the default solver, and was stopped.
+- Kept: the trim bench's two ramps at the found code now span ±1 mV at the same slope (1.33 mV/us, one decision per 0.16 mV), which shortens the run from 11.7 to 8.7 us. The slow-vdda variant uses the same ramps. On tt samples 3 and 4 the short bench found the same codes (59 and 74) and residuals of 0.36 and 0.20 mV against 0.32 and 0.16 mV, and hysteresis of -0.01 and -0.01 mV against 0.15 and 0.15 mV. Each trip point is read midway between two decisions 0.16 mV apart, and the shorter ramps place the decisions differently, so these figures move by up to one decision step between the two benches. The planted fault aims at a short polarity check of the analog top (4 minutes) in place of the adc run (30 minutes), which it fails as well.
+
+So the 0.5 ns step stays, because it is the only setting under which every run tried has finished, and the converter runs cannot reach the 8 CPU-minutes planned for the adc: even the 5 ns run that finished took 23 minutes. The adc and ripple runs spend their time in about 250 steps of about 60 ps around each of the roughly 110 decisions, and each step loads 1129 PSP transistors and 2077 cap_cmim.

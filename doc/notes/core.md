@@ -69,3 +69,36 @@ At reltol = 1e-3 the adc and trim benches stopped with 'timestep too small' in x
 ## Enable delay fired at once after a short reset
 
 Between bits the engine holds go low for only about 1.5 ns, since valid falls as soon as the latch resets. In a trim run at tt the ramp discharged within that pulse, but the starved detector (PMOS 0.3 um by 3 um) could not raise dl1 in time: the ramp's fall had kicked dl1 to about -1 V through the detector's gate capacitance, and dl1 was still near 0.3 V when rst fell. rdy, the NOR of dl1 and rst, then rose at once, and the output latch evaluated about 1 ns after go rose instead of after the enable delay. The comp bench missed it because its en-low pulses last 5 ns, long enough for dl1 to recover. An inverter now makes rstb, and a PMOS (xdl_r) holds dl1 at vdda while rst is high, so the one-shot restarts in full after any reset. The comp bench has a 1.5 ns en-low pulse, and the project's row enable_after_short_reset requires at least 45 ns of enable delay after it: 0.66 ns before the fix and 56 ns after it at tt (signoff sim comp --corner tt, schematic).
+
+## Both output rails rose at small overdrive
+
+At ff_hot the output latch nodes la and lb fell together to about 1.6 V after rdy before they parted, so both inverter drivers switched: the losing rail reached 0.78 and 0.88 V at ±0.8 mV and 1.9 to 2.6 V at 0 V and 50 uV. The engine takes cmp_p at the first rising edge of either rail, so a vote could be taken from the losing rail. In the trim runs of the CI run before the fix, four of five tt seeds had 3 of 21 search votes and every ff_hot seed 8 to 10 of 21 with both rails high, and tt sample 4 ended its search a whole step off (code 75, 0.40 mV). Each output now comes from a filter: a PMOS whose gate is its own latch node and whose source is the other node, with an NMOS that holds the output low while its own node is high. It conducts only once its own node is a PMOS threshold below the other, so a rail rises only for the side that is winning. The comp bench's both_high_v, the highest min(outp, outn) after each enable delay, was 2.09 V at ff_hot before and 26 to 39 uV at tt, ss_cold and ff_hot after (signoff sim comp, schematic). The output latch resolves 1.1 to 2.3 ns after rdy at 0.8 mV, and the same tt seed now ends at code 74 with 0.16 mV and no two-rail vote.
+
+## Snap of the enable-delay ramp taken out
+
+xsn pulled the ramp to vdda once the detector had switched. It was a regenerative loop, and the converter runs that met it inside a long time step stopped. It is taken out, so the ramp rises on its 0.5 uA source to near vdda and the starved detector's crowbar current fades as it goes. Taking it out did not stop the transient failures, which came at the same point of the ramp without it (doc/notes/benches.md). Power at tt rose from 289.9 to 291.0 uW, and the enable delays stayed 53 to 65 ns.
+## A trim step exceeded 0.6 mV under mismatch
+
+The binary trim DAC swapped 64 units for 63 at the carry from code 63 to 64, so that step carried the spread of 127 units. The kit gives every sg13_hv PMOS a width spread of 3 nm whatever its width, which was 1% of the 0.3 um unit, and with the threshold spread the unit current had a local sigma of 1.5%. In 24 copies at ff_hot the carry step reached 1.39 times the mean step, 0.67 mV. A throwaway deck that was not kept in the project drew 40 seeds at ff_hot of the reference and 127 separate units on a fixed drain voltage, and the steps of each arrangement were added up from the unit currents (largest step over mean step, worst seed):
+
+| Units | Binary | 3 unary bits | 4 unary bits |
+|---|---|---|---|
+| W 0.3 um, L 15 um | 1.41 | 1.23 | 1.14 |
+| W 0.4 um, L 20 um | 1.31 | 1.18 | 1.10 |
+| W 0.6 um, L 30 um | 1.21 | 1.13 | 1.07 |
+
+Larger units alone would need about nine times the gate area, and the time constant of the unit gate node grows with the square of L. Bits 3 to 6 now drive 15 unary segments of eight units, and bits 0 to 2 stay binary, so a carry swaps one segment for seven units. Each unit is W 0.4 um, L 20 um, at the same current density as before. A segment's path to latb is a series-parallel PMOS network on t3 to t6, which keeps the port list and needs no decoder. The reference is 14 of the same eight-unit arrays, and the reference NMOS mirror (xrn, xrm) is 4 um by 8 um because its mismatch scales every step.
+
+The larger gate node held the reference back at start-up, and the first boost, which released late, drove the unit current to 5.5 times its final value. The boost now pulls vg with about 40 times the shortfall of the sense current against xsp, so it fades smoothly. With the latch nodes held at a fixed voltage, the DAC alone reaches 1% of its current 1.9 us after pd falls at ff_hot and ss_cold and 0.1% after 2.7 to 3.0 us, against 1.3 to 1.7 us and 1.7 to 2.3 us before.
+
+Nodes of a segment network that are cut from the segment node as they join latb carry no current and drain through a PMOS under body effect, so the DAC output has a tail after a carry. At ff_hot the 63 to 64 change settles to 0.1 step in 37 ns and to 0.02 step in 160 ns, against 16 ns and 18 ns with the binary DAC. The first comparison after a trim change comes at least 45 ns later. The same floating nodes made the trimdac bench's sweep fail at the 63 to 64 carry in one seed at ss_cold, and the bench now puts a 1 Tohm shunt on every node.
+
+The trim bench at ff_hot, samples 1 and 2, gave residuals of 0.4007 and 0.2408 mV with the final DAC (codes 68 and 61). With segment pass devices of W 0.5 um instead of 0.3 um the same seeds gave 0.0794 and 0.3209 mV (codes 69 and 61), so in sample 1 the search ended one step lower. Code 69 lies 0.08 mV from that seed's trip point, so the last vote had little margin. Whether the tail of the DAC or a vote taken from the losing rail (the comparator on this branch has both rails rising at small overdrive) decided it was not investigated.
+
+## Enable delay stretched on the drawn core
+
+The ramp of the enable delay picked up about 8 fF of wiring on the drawn core, on top of about 14 fF of capacitor and detector gates, and the delay grew from 56 to 81 ns at tt. The comp bench's fixed check times then fell before the decisions, and the power-up cycle ran into the 1.5 ns en-low pulse. The ramp current went first to 0.75 uA, which left 40.1 ns after the short pulse at ss_cold once the mirrored output latch was drawn, and then to 0.6 uA. On the extracted core the comp bench now gives 57.2, 47.5 and 63.0 ns after the short pulse and 21.3, 23.3 and 20.8 ns of delay at tt, ss_cold and ff_hot, with no wrong decision (signoff sim comp, extracted layout). The bench's short pulse moved from 1150 to 1450 ns, because power-up of the drawn core takes up to 440 ns. On the schematic, which no longer carries wire loads, the delay is shorter than on the drawn core.
+
+## Search ended far from its trip on the drawn core at ff_hot
+
+With the segmented trim DAC drawn, trim ff_hot sample 1 (signoff sim trim --corner ff_hot --samples 2, extracted core) found code 56, and its trip at that code lay more than 1 mV away, outside the ±1 mV measuring ramp, so the run gave no figure. Sample 2 found code 70 with 0.44 mV. The votes of sample 1 are consistent among themselves (code 56 voted one way and 57 the other), so the DAC moved after they were taken. The search started 1.48 us after pd fell, and the segmented DAC, with its larger units, reaches 1% of its final current only about 1.9 us after pd on the schematic and 0.1% at 2.7 to 3.0 us, against 1.3 to 1.8 us for 1.5% before. Calibration must wait until the DAC has settled, for example by holding cal until the DAC's own sense reports full current or for more clk edges after ok, and the trim benches' timelines must then leave room. This is not done, and the rows it breaks stand in signoff/pending.
