@@ -35,13 +35,34 @@ xbd sb sb vss vss sg13_hv_nmos w=0.5u l=4u $ carries the shortfall, keeps sb low
 xbs1 vg sb bs vss sg13_hv_nmos w=2.5u l=0.5u $ 40 times xbd, a few uA at most
 xbs2 bs rf vss vss sg13_hv_nmos w=4u l=0.5u $ on only while the reference runs
 
+* complements of the trim bits
+* Both sides of every steering pair switch, so a unit drain keeps its level
+* whichever side takes the current. With the lata side held at vbc the drains
+* moved by about 1 V, and the 18 to 150 nA unit current took up to 1.4 us to
+* slew the drawn wiring on them, so a search found codes the settled DAC
+* disagreed with.
+xi0_p t0b t0 vdda vdda sg13_hv_pmos w=1u l=0.45u $ logic, minimum length
+xi0_n t0b t0 vss vss sg13_hv_nmos w=0.5u l=0.45u $ logic, minimum length
+xi1_p t1b t1 vdda vdda sg13_hv_pmos w=1u l=0.45u $ logic, minimum length
+xi1_n t1b t1 vss vss sg13_hv_nmos w=0.5u l=0.45u $ logic, minimum length
+xi2_p t2b t2 vdda vdda sg13_hv_pmos w=1u l=0.45u $ logic, minimum length
+xi2_n t2b t2 vss vss sg13_hv_nmos w=0.5u l=0.45u $ logic, minimum length
+xi3_p t3b t3 vdda vdda sg13_hv_pmos w=1u l=0.45u $ logic, minimum length
+xi3_n t3b t3 vss vss sg13_hv_nmos w=0.5u l=0.45u $ logic, minimum length
+xi4_p t4b t4 vdda vdda sg13_hv_pmos w=1u l=0.45u $ logic, minimum length
+xi4_n t4b t4 vss vss sg13_hv_nmos w=0.5u l=0.45u $ logic, minimum length
+xi5_p t5b t5 vdda vdda sg13_hv_pmos w=1u l=0.45u $ logic, minimum length
+xi5_n t5b t5 vss vss sg13_hv_nmos w=0.5u l=0.45u $ logic, minimum length
+xi6_p t6b t6 vdda vdda sg13_hv_pmos w=1u l=0.45u $ logic, minimum length
+xi6_n t6b t6 vss vss sg13_hv_nmos w=0.5u l=0.45u $ logic, minimum length
+
 * binary bits 0 to 2
 xs0 s0 vg vdda trim_u1
 xs1 s1 vg vdda trim_u2
 xs2 s2 vg vdda trim_u4
-xw0 s0 t0 lata latb vbc vdda trim_sw
-xw1 s1 t1 lata latb vbc vdda trim_sw
-xw2 s2 t2 lata latb vbc vdda trim_sw
+xw0 s0 t0 t0b lata latb vdda trim_sw
+xw1 s1 t1 t1b lata latb vdda trim_sw
+xw2 s2 t2 t2b lata latb vdda trim_sw
 
 * unary segments for bits 3 to 6
 * Segment j of eight units goes to lata once t6 t5 t4 t3 reads j or more. A
@@ -62,21 +83,21 @@ xg12 g12 vg vdda trim_u8
 xg13 g13 vg vdda trim_u8
 xg14 g14 vg vdda trim_u8
 xg15 g15 vg vdda trim_u8
-xv1 g1 t3 t4 t5 t6 lata latb vbc vdda trim_seg1
-xv2 g2 t3 t4 t5 t6 lata latb vbc vdda trim_seg2
-xv3 g3 t3 t4 t5 t6 lata latb vbc vdda trim_seg3
-xv4 g4 t3 t4 t5 t6 lata latb vbc vdda trim_seg4
-xv5 g5 t3 t4 t5 t6 lata latb vbc vdda trim_seg5
-xv6 g6 t3 t4 t5 t6 lata latb vbc vdda trim_seg6
-xv7 g7 t3 t4 t5 t6 lata latb vbc vdda trim_seg7
-xv8 g8 t3 t4 t5 t6 lata latb vbc vdda trim_seg8
-xv9 g9 t3 t4 t5 t6 lata latb vbc vdda trim_seg9
-xv10 g10 t3 t4 t5 t6 lata latb vbc vdda trim_seg10
-xv11 g11 t3 t4 t5 t6 lata latb vbc vdda trim_seg11
-xv12 g12 t3 t4 t5 t6 lata latb vbc vdda trim_seg12
-xv13 g13 t3 t4 t5 t6 lata latb vbc vdda trim_seg13
-xv14 g14 t3 t4 t5 t6 lata latb vbc vdda trim_seg14
-xv15 g15 t3 t4 t5 t6 lata latb vbc vdda trim_seg15
+xv1 g1 t3 t4 t5 t6 t3b t4b t5b t6b lata latb vdda trim_seg1
+xv2 g2 t3 t4 t5 t6 t3b t4b t5b t6b lata latb vdda trim_seg2
+xv3 g3 t3 t4 t5 t6 t3b t4b t5b t6b lata latb vdda trim_seg3
+xv4 g4 t3 t4 t5 t6 t3b t4b t5b t6b lata latb vdda trim_seg4
+xv5 g5 t3 t4 t5 t6 t3b t4b t5b t6b lata latb vdda trim_seg5
+xv6 g6 t3 t4 t5 t6 t3b t4b t5b t6b lata latb vdda trim_seg6
+xv7 g7 t3 t4 t5 t6 t3b t4b t5b t6b lata latb vdda trim_seg7
+xv8 g8 t3 t4 t5 t6 t3b t4b t5b t6b lata latb vdda trim_seg8
+xv9 g9 t3 t4 t5 t6 t3b t4b t5b t6b lata latb vdda trim_seg9
+xv10 g10 t3 t4 t5 t6 t3b t4b t5b t6b lata latb vdda trim_seg10
+xv11 g11 t3 t4 t5 t6 t3b t4b t5b t6b lata latb vdda trim_seg11
+xv12 g12 t3 t4 t5 t6 t3b t4b t5b t6b lata latb vdda trim_seg12
+xv13 g13 t3 t4 t5 t6 t3b t4b t5b t6b lata latb vdda trim_seg13
+xv14 g14 t3 t4 t5 t6 t3b t4b t5b t6b lata latb vdda trim_seg14
+xv15 g15 t3 t4 t5 t6 t3b t4b t5b t6b lata latb vdda trim_seg15
 .ends trimdac
 
 * unit current source, about 18 nA in strong inversion
@@ -100,121 +121,154 @@ xb d g vdda trim_u4
 .ends trim_u8
 
 * steering pair
-* xa sits at vbc, so it takes the current only once t rises and turns xb off.
-.subckt trim_sw s t lata latb vbc vdda
-xa lata vbc s vdda sg13_hv_pmos w=0.5u l=0.45u $ small, the bit current is at most 80 nA
+.subckt trim_sw s t tb lata latb vdda
+xa lata tb s vdda sg13_hv_pmos w=0.5u l=0.45u $ small, the bit current is at most 80 nA
 xb latb t s vdda sg13_hv_pmos w=0.5u l=0.45u $ small, the bit current is at most 80 nA
 .ends trim_sw
 
 * segment steering
-* xa sits at vbc as in trim_sw. The PMOS network to latb conducts while
-* t6 t5 t4 t3 reads less than the segment's number, so each segment needs no
-* decoder and no node in it jumps between the rails in a DC sweep. A network
-* node that is cut from s as it joins latb drains through a PMOS under body
+* The PMOS network to latb conducts while t6 t5 t4 t3 reads less than the
+* segment's number, and its dual on the complements conducts otherwise, so each
+* segment needs no decoder and no node in it jumps between the rails in a DC
+* sweep. A network node that is cut from s drains through a PMOS under body
 * effect, which leaves a tail of about 0.1 step 40 ns after a carry.
-.subckt trim_seg1 s t3 t4 t5 t6 lata latb vbc vdda
-xa lata vbc s vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, the segment current is 150 nA
+.subckt trim_seg1 s t3 t4 t5 t6 t3b t4b t5b t6b lata latb vdda
+xa6 lata t6b s vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
+xa5 lata t5b s vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
+xa4 lata t4b s vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
+xa3 lata t3b s vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
 xb6 s t6 n1 vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
 xb5 n1 t5 n2 vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
 xb4 n2 t4 n3 vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
 xb3 n3 t3 latb vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
 .ends trim_seg1
 
-.subckt trim_seg2 s t3 t4 t5 t6 lata latb vbc vdda
-xa lata vbc s vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, the segment current is 150 nA
+.subckt trim_seg2 s t3 t4 t5 t6 t3b t4b t5b t6b lata latb vdda
+xa6 lata t6b s vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
+xa5 lata t5b s vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
+xa4 lata t4b s vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
 xb6 s t6 n1 vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
 xb5 n1 t5 n2 vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
 xb4 n2 t4 latb vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
 .ends trim_seg2
 
-.subckt trim_seg3 s t3 t4 t5 t6 lata latb vbc vdda
-xa lata vbc s vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, the segment current is 150 nA
+.subckt trim_seg3 s t3 t4 t5 t6 t3b t4b t5b t6b lata latb vdda
+xa6 lata t6b s vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
+xa5 lata t5b s vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
+xa4 m1 t4b s vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
+xa3 lata t3b m1 vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
 xb6 s t6 n1 vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
 xb5 n1 t5 n2 vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
 xb4 n2 t4 latb vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
 xb3 n2 t3 latb vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
 .ends trim_seg3
 
-.subckt trim_seg4 s t3 t4 t5 t6 lata latb vbc vdda
-xa lata vbc s vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, the segment current is 150 nA
+.subckt trim_seg4 s t3 t4 t5 t6 t3b t4b t5b t6b lata latb vdda
+xa6 lata t6b s vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
+xa5 lata t5b s vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
 xb6 s t6 n1 vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
 xb5 n1 t5 latb vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
 .ends trim_seg4
 
-.subckt trim_seg5 s t3 t4 t5 t6 lata latb vbc vdda
-xa lata vbc s vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, the segment current is 150 nA
+.subckt trim_seg5 s t3 t4 t5 t6 t3b t4b t5b t6b lata latb vdda
+xa6 lata t6b s vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
+xa5 m1 t5b s vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
+xa4 lata t4b m1 vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
+xa3 lata t3b m1 vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
 xb6 s t6 n1 vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
 xb5 n1 t5 latb vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
 xb4 n1 t4 n3 vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
 xb3 n3 t3 latb vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
 .ends trim_seg5
 
-.subckt trim_seg6 s t3 t4 t5 t6 lata latb vbc vdda
-xa lata vbc s vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, the segment current is 150 nA
+.subckt trim_seg6 s t3 t4 t5 t6 t3b t4b t5b t6b lata latb vdda
+xa6 lata t6b s vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
+xa5 m1 t5b s vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
+xa4 lata t4b m1 vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
 xb6 s t6 n1 vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
 xb5 n1 t5 latb vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
 xb4 n1 t4 latb vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
 .ends trim_seg6
 
-.subckt trim_seg7 s t3 t4 t5 t6 lata latb vbc vdda
-xa lata vbc s vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, the segment current is 150 nA
+.subckt trim_seg7 s t3 t4 t5 t6 t3b t4b t5b t6b lata latb vdda
+xa6 lata t6b s vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
+xa5 m1 t5b s vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
+xa4 m2 t4b m1 vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
+xa3 lata t3b m2 vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
 xb6 s t6 n1 vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
 xb5 n1 t5 latb vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
 xb4 n1 t4 latb vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
 xb3 n1 t3 latb vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
 .ends trim_seg7
 
-.subckt trim_seg8 s t3 t4 t5 t6 lata latb vbc vdda
-xa lata vbc s vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, the segment current is 150 nA
+.subckt trim_seg8 s t3 t4 t5 t6 t3b t4b t5b t6b lata latb vdda
+xa6 lata t6b s vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
 xb6 s t6 latb vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
 .ends trim_seg8
 
-.subckt trim_seg9 s t3 t4 t5 t6 lata latb vbc vdda
-xa lata vbc s vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, the segment current is 150 nA
+.subckt trim_seg9 s t3 t4 t5 t6 t3b t4b t5b t6b lata latb vdda
+xa6 m1 t6b s vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
+xa5 lata t5b m1 vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
+xa4 lata t4b m1 vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
+xa3 lata t3b m1 vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
 xb6 s t6 latb vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
 xb5 s t5 n2 vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
 xb4 n2 t4 n3 vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
 xb3 n3 t3 latb vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
 .ends trim_seg9
 
-.subckt trim_seg10 s t3 t4 t5 t6 lata latb vbc vdda
-xa lata vbc s vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, the segment current is 150 nA
+.subckt trim_seg10 s t3 t4 t5 t6 t3b t4b t5b t6b lata latb vdda
+xa6 m1 t6b s vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
+xa5 lata t5b m1 vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
+xa4 lata t4b m1 vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
 xb6 s t6 latb vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
 xb5 s t5 n2 vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
 xb4 n2 t4 latb vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
 .ends trim_seg10
 
-.subckt trim_seg11 s t3 t4 t5 t6 lata latb vbc vdda
-xa lata vbc s vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, the segment current is 150 nA
+.subckt trim_seg11 s t3 t4 t5 t6 t3b t4b t5b t6b lata latb vdda
+xa6 m1 t6b s vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
+xa5 lata t5b m1 vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
+xa4 m2 t4b m1 vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
+xa3 lata t3b m2 vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
 xb6 s t6 latb vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
 xb5 s t5 n2 vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
 xb4 n2 t4 latb vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
 xb3 n2 t3 latb vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
 .ends trim_seg11
 
-.subckt trim_seg12 s t3 t4 t5 t6 lata latb vbc vdda
-xa lata vbc s vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, the segment current is 150 nA
+.subckt trim_seg12 s t3 t4 t5 t6 t3b t4b t5b t6b lata latb vdda
+xa6 m1 t6b s vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
+xa5 lata t5b m1 vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
 xb6 s t6 latb vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
 xb5 s t5 latb vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
 .ends trim_seg12
 
-.subckt trim_seg13 s t3 t4 t5 t6 lata latb vbc vdda
-xa lata vbc s vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, the segment current is 150 nA
+.subckt trim_seg13 s t3 t4 t5 t6 t3b t4b t5b t6b lata latb vdda
+xa6 m1 t6b s vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
+xa5 m2 t5b m1 vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
+xa4 lata t4b m2 vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
+xa3 lata t3b m2 vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
 xb6 s t6 latb vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
 xb5 s t5 latb vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
 xb4 s t4 n3 vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
 xb3 n3 t3 latb vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
 .ends trim_seg13
 
-.subckt trim_seg14 s t3 t4 t5 t6 lata latb vbc vdda
-xa lata vbc s vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, the segment current is 150 nA
+.subckt trim_seg14 s t3 t4 t5 t6 t3b t4b t5b t6b lata latb vdda
+xa6 m1 t6b s vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
+xa5 m2 t5b m1 vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
+xa4 lata t4b m2 vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
 xb6 s t6 latb vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
 xb5 s t5 latb vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
 xb4 s t4 latb vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
 .ends trim_seg14
 
-.subckt trim_seg15 s t3 t4 t5 t6 lata latb vbc vdda
-xa lata vbc s vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, the segment current is 150 nA
+.subckt trim_seg15 s t3 t4 t5 t6 t3b t4b t5b t6b lata latb vdda
+xa6 m1 t6b s vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
+xa5 m2 t5b m1 vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
+xa4 m3 t4b m2 vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
+xa3 lata t3b m3 vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
 xb6 s t6 latb vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
 xb5 s t5 latb vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
 xb4 s t4 latb vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge

@@ -229,10 +229,18 @@ with ``signoff sim signoff/pipsar.toml comp --corner CORNER`` or as part of
    * - T1
      - On the drawn core with the segmented trim DAC, the trim search of tt
        samples 2, 3 and 5 and ff_hot samples 1, 4 and 5, and of the slow
-       vdda ramp at ff_hot, ends with the trip more than 1 mV from zero. The
-       search starts about 1.5 us after pd falls, while the DAC is still
-       settling (doc/notes/core.md).
+       vdda ramp at ff_hot, ended with the trip more than 1 mV from zero. The
+       lata side of each steering pair had its gate at vbc, so a unit drain
+       moved by about 1 V when steered, and the unit current slewed its
+       24 to 70 fF of wiring in 0.5 to 1.4 us, longer than a search step of
+       240 ns. A start 2 us later missed the same way (doc/notes/core.md).
      - serious
-     - Not made yet. Calibration must wait until the trim DAC has settled.
-     - ``trim`` and ``trim_ramp`` rows trim_residual and
-       vdda_ramp_calibration, listed in signoff/pending
+     - Both sides of every steering pair now switch, from the bit and its
+       complement, and each segment's lata path is the dual of its latb
+       network. With the core redrawn, the residual of every trim seed is
+       0.12 to 0.36, 0.04 to 0.20 and 0.04 to 0.36 mV at tt, ss_cold and
+       ff_hot, and the slow-ramp run at ff_hot gives 0.36 mV (signoff sim,
+       extracted core).
+     - ``trim`` and ``trim_ramp`` rows trim_residual, search_votes_one_rail
+       and vdda_ramp_calibration at every corner;
+       tests/test_trimdac_networks.py for the steering logic

@@ -99,6 +99,13 @@ The trim bench at ff_hot, samples 1 and 2, gave residuals of 0.4007 and 0.2408 m
 
 The ramp of the enable delay picked up about 8 fF of wiring on the drawn core, on top of about 14 fF of capacitor and detector gates, and the delay grew from 56 to 81 ns at tt. The comp bench's fixed check times then fell before the decisions, and the power-up cycle ran into the 1.5 ns en-low pulse. The ramp current went first to 0.75 uA, which left 40.1 ns after the short pulse at ss_cold once the mirrored output latch was drawn, and then to 0.6 uA. On the extracted core the comp bench now gives 57.2, 47.5 and 63.0 ns after the short pulse and 21.3, 23.3 and 20.8 ns of delay at tt, ss_cold and ff_hot, with no wrong decision (signoff sim comp, extracted layout). The bench's short pulse moved from 1150 to 1450 ns, because power-up of the drawn core takes up to 440 ns. On the schematic, which no longer carries wire loads, the delay is shorter than on the drawn core.
 
-## Search ended far from its trip on the drawn core at ff_hot
+## Search ended far from its trip on the drawn core
 
-With the segmented trim DAC drawn, trim ff_hot sample 1 (signoff sim trim --corner ff_hot --samples 2, extracted core) found code 56, and its trip at that code lay more than 1 mV away, outside the ±1 mV measuring ramp, so the run gave no figure. Sample 2 found code 70 with 0.44 mV. The votes of sample 1 are consistent among themselves (code 56 voted one way and 57 the other), so the DAC moved after they were taken. The search started 1.48 us after pd fell, and the segmented DAC, with its larger units, reaches 1% of its final current only about 1.9 us after pd on the schematic and 0.1% at 2.7 to 3.0 us, against 1.3 to 1.8 us for 1.5% before. Calibration must wait until the DAC has settled, for example by holding cal until the DAC's own sense reports full current or for more clk edges after ok, and the trim benches' timelines must then leave room. This is not done, and the rows it breaks stand in signoff/pending.
+With the segmented trim DAC drawn, the trim search of tt samples 2, 3 and 5 and ff_hot samples 1, 4 and 5 found codes whose trip lay more than 1 mV away once measured, outside the ±1 mV measuring ramp, and the seeds that gave figures sat about one step off (0.44 mV at tt sample 1 and ff_hot sample 2). The votes of each bit agreed among themselves, so the DAC gave a different current during the search than in steady state.
+
+The first guess was that the search started before the DAC reference settled. A trim run with every clk edge 2 us later (search from about 3.5 us) found the same codes with the same misses at tt samples 2 and 3 and ff_hot sample 1, and with the measuring strobe at a 78 ns period and 3 ns low, close to the engine's pulses, tt sample 2 missed the same way, so neither the start time nor the strobe timing was the cause.
+
+The cause was the steering. The lata side of each steering pair and segment had its gate at vbc, so the unit drains sat at vbc plus a threshold while steered to lata and near the latch node while steered to latb, about 1 V apart (2.30 to 2.38 V against 1.27 to 1.38 V in an operating point of the bias and trim DAC at tt with the latch nodes held at 0.9 V). The drawn wiring puts 24 to 70 fF on each of those nodes (xtrim_s0 to xtrim_g15 in the extracted netlist), which 18 to 150 nA slew in 0.5 to 1.4 us, so a bit moved to lata delivered its current late. The search changes the code every 240 ns, saw too little current on lata at each trial, and kept bits it should have dropped.
+
+Both sides now switch. Seven inverters in the trim DAC give the complements of t0 to t6, each binary pair takes t on its latb side and the complement on its lata side, and each segment's lata path is the dual of its latb network on the complements (tests/test_trimdac_networks.py checks both networks at every code). In the same operating point the unit drains now sit at 1.25 to 1.38 V in either state. With the core redrawn, the trim run at tt (signoff sim trim --corner tt --samples 5, extracted core) gives residuals of 0.12 to 0.36 mV at codes 53 to 70 with no vote on two rails.
+

@@ -4,21 +4,21 @@ The core (bias, trim DAC and comparator) is drawn by layout/core.py in klayout.d
 
 ## Floorplan
 
-The core is 144.5 um wide and 616.1 um tall (0.089 mm2). Its rows run from the bottom up:
+The core is 144.5 um wide and 660.5 um tall (0.095 mm2). Its rows run from the bottom up:
 
 | Rows | Contents |
 |---|---|
 | 1 | bias resistors xr1 and xrv (bent rppd), the bias compensation cap and the three decoupling caps |
 | 2, 3 | bias and trim reference NMOS, then PMOS, with xm2 in a well of its own |
 | 4 to 7 | the 247 trim units (PMOS of 0.4 um by 20 um) turned upright, with a dummy at each end of each row |
-| 8, 9 | trim steering pairs of bits 0 to 2 and the 15 segment networks |
-| 10 | tail source, input pair and bleeds |
-| 11, 12 | latch units |
-| 13 | push-pull units, clamp replica and equalizer |
-| 14 | push-pull cascodes, loads, mirrors and third stage, mirrored |
-| 15, 16 | output latch, one-hot filter and drivers, NMOS then PMOS, mirrored |
-| 17 | enable delay and reset logic |
-| 18 | clamp reference and its cap |
+| 8 to 10 | inverters of the trim bits, trim steering pairs of bits 0 to 2 and the 15 segment networks |
+| 11 | tail source, input pair and bleeds |
+| 12, 13 | latch units |
+| 14 | push-pull units, clamp replica and equalizer |
+| 15 | push-pull cascodes, loads, mirrors and third stage, mirrored |
+| 16, 17 | output latch, one-hot filter and drivers, NMOS then PMOS, mirrored |
+| 18 | enable delay and reset logic |
+| 19 | clamp reference and its cap |
 
 Each row has a wiring channel below it and one above it. Every transistor's gate leaves downwards and its source and drain upwards, each pin on its own Metal2 strap, and each net has one Metal3 track in a channel. A net that appears in more than one channel gets a Metal4 riser near the middle of its pins. Nets whose spans do not overlap share a track. A substrate tie (ptap1) or well tie (ntap1) runs under every group of devices, so no N+ area lies more than one row height, under 20 um, from a tie. A group taller than 16 um (the trim units) gets a second tie above it, because the top of a 20 um unit would otherwise lie 21.4 um from its tie (LU.a). Every port is labelled on its first Metal3 track, and every inner net carries its schematic name as a text label there too, so the extracted netlist keeps the names that the benches probe.
 
@@ -32,7 +32,7 @@ Rows 14 to 16 are wired as their own mirror image about the core's axis, so ever
 |---|---|
 | xina, xinb | four pieces of two fingers each, ABBAABBA, between two dummy fingers tied to tail |
 | latch units | two rows of nine places with xkxa, xkxb, xcta and xctb in the middle, the b side mirrored about the middle of each row |
-| push-pull units | xpa and xpb, xua and xub mirrored about the middle of row 13 |
+| push-pull units | xpa and xpb, xua and xub mirrored about the middle of row 14 |
 | second and third stage | the a side on the left, mirrored by the b side on the right |
 | trim units | bits 0 to 2, the 15 segments, the 14 reference arrays and the sense units spread evenly over one array of four rows by the order of the script's `spread` |
 
@@ -94,7 +94,7 @@ Keeping every foreign riser clear of the mirrored rows first took rst to 33 fF, 
 
 ### The segment networks load latb more than lata
 
-Each of the 15 segment networks joins latb through up to four PMOS and lata through one, so latb has 35 drain straps in rows 8 and 9 against 18 on lata. Extracted, lata carries 85 fF and latb 108 fF, 20 fF of the difference being coupling to the segment nodes. Swapping the two tracks in those channels balanced the totals (96 fF and 93 fF) but lengthened the delay of the −0.8 mV case from 26 to 46 ns at tt, and moving both tracks outward gave 32 ns, so neither was kept. The delay depends on more than the total load of each node, which was not analysed further.
+Each of the 15 segment networks joins latb through up to four PMOS and lata through one, so latb has 35 drain straps in rows 8 and 9 against 18 on lata. Extracted, lata carries 85 fF and latb 108 fF, 20 fF of the difference being coupling to the segment nodes. Swapping the two tracks in those channels balanced the totals (96 fF and 93 fF) but lengthened the delay of the −0.8 mV case from 26 to 46 ns at tt, and moving both tracks outward gave 32 ns, so neither was kept. The delay depends on more than the total load of each node, which was not analysed further. Since the lata path of each segment became the dual network on the complements of the trim bits, with its own straps in rows 8 to 10, lata carries 102 fF and latb 118 fF in the extracted netlist.
 
 ## Open items
 
