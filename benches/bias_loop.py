@@ -55,7 +55,7 @@ vpd pd 0 0
 ven en 0 0
 vin in 0 0.4
 vhigh high 0 {{vdda}}
-xcore in in outp outn en pd ok 0 0 0 0 0 0 high vdda 0 rb rbf core_loop
+xcore in in outp outn en pd ok 0 0 0 0 0 0 high high high high high high high 0 vdda 0 rb rbf core_loop
 vprobe rbf rb dc 0 ac 1
 iprobe 0 rbf dc 0 ac 0
 

@@ -39,7 +39,7 @@ bn inn 0 v = 0.4 - (v(step) + v(trip) * v(sel)) / 2
 rinp inp vinp 100
 rinn inn vinn 100
 
-xcore vinp vinn outp outn en pd ok tl tl tl tl tl tl th vdda 0 core
+xcore vinp vinn outp outn en pd ok tl tl tl tl tl tl th tlb tlb tlb tlb tlb tlb thb vdda 0 core
 
 * next-stage loads
 xdp outp outp1 vdd 0 lsdown

@@ -60,7 +60,8 @@ xut5 t5_b t5_h t5_hb vdd vdda 0 lsup
 xut6 t6_b t6_h t6_hb vdd vdda 0 lsup
 
 * core and its output shifters
-xcore vinp vinn outp outn go_h pd_h ok_h t0_h t1_h t2_h t3_h t4_h t5_h t6_h vdda 0 core
+xcore vinp vinn outp outn go_h pd_h ok_h t0_h t1_h t2_h t3_h t4_h t5_h t6_h
++ t0_hb t1_hb t2_hb t3_hb t4_hb t5_hb t6_hb vdda 0 core
 xdp outp cmp_p vdd 0 lsdown
 xdn outn cmp_n vdd 0 lsdown
 xdk ok_h ok vdd 0 lsdown

@@ -34,6 +34,22 @@ rt4 t4s t4 1k
 rt5 t5s t5 1k
 rt6 t6s t6 1k
 
+* complements, as the level shifters give them
+bt0b t0bs 0 v = v(vdda) - v(t0s)
+bt1b t1bs 0 v = v(vdda) - v(t1s)
+bt2b t2bs 0 v = v(vdda) - v(t2s)
+bt3b t3bs 0 v = v(vdda) - v(t3s)
+bt4b t4bs 0 v = v(vdda) - v(t4s)
+bt5b t5bs 0 v = v(vdda) - v(t5s)
+bt6b t6bs 0 v = v(vdda) - v(t6s)
+rt0b t0bs t0b 1k
+rt1b t1bs t1b 1k
+rt2b t2bs t2b 1k
+rt3b t3bs t3b 1k
+rt4b t4bs t4b 1k
+rt5b t5bs t5b 1k
+rt6b t6bs t6b 1k
+
 * differential input about 0.4 V through 100 ohm
 * Within a code the input steps 0.25 mV from 1.5 mV below a straight line in
 * the code to 1.5 mV above it. During the move it returns from 1.5 mV above the
@@ -48,7 +64,7 @@ bn inn 0 v = 0.4 - v(dif) / 2
 rinp inp vinp 100
 rinn inn vinn 100
 
-xcore vinp vinn outp outn en pd ok t0 t1 t2 t3 t4 t5 t6 vdda 0 core
+xcore vinp vinn outp outn en pd ok t0 t1 t2 t3 t4 t5 t6 t0b t1b t2b t3b t4b t5b t6b vdda 0 core
 
 * next-stage loads
 xdp outp outp1 vdd 0 lsdown

@@ -3,9 +3,9 @@
 .include trimdac.sp
 .include comparator.sp
 
-.subckt core vinp vinn outp outn en pd ok t0 t1 t2 t3 t4 t5 t6 vdda vss
+.subckt core vinp vinn outp outn en pd ok t0 t1 t2 t3 t4 t5 t6 t0b t1b t2b t3b t4b t5b t6b vdda vss
 xbias pd ok vbp vbc vcasn vdda vss bias
-xtrim t0 t1 t2 t3 t4 t5 t6 lata latb vbp vbc vdda vss trimdac
+xtrim t0 t1 t2 t3 t4 t5 t6 t0b t1b t2b t3b t4b t5b t6b lata latb vbp vbc vdda vss trimdac
 xcmp vinp vinn outp outn en pd lata latb vbp vbc vcasn vdda vss comparator
 
 * bias decoupling

@@ -78,7 +78,8 @@ xw_topp topp vss cparasitic c=50f
 xw_topn topn vss cparasitic c=50f
 
 * compare, vinp on topn
-xcore topn topp outp outn go_h pd_h ok_h t0_h t1_h t2_h t3_h t4_h t5_h t6_h vdda vss core
+xcore topn topp outp outn go_h pd_h ok_h t0_h t1_h t2_h t3_h t4_h t5_h t6_h
++ t0_hb t1_hb t2_hb t3_hb t4_hb t5_hb t6_hb vdda vss core
 
 * shift results to vdd
 xld_p outp cmp_p vdd vss lsdown

@@ -1,5 +1,5 @@
 * pipsar trim DAC
-.subckt trimdac t0 t1 t2 t3 t4 t5 t6 lata latb vbp vbc vdda vss
+.subckt trimdac t0 t1 t2 t3 t4 t5 t6 t0b t1b t2b t3b t4b t5b t6b lata latb vbp vbc vdda vss
 
 * reference, one core source spread over 112 units
 xrf_s rf1 vbp vdda vdda sg13_hv_pmos w=2u l=4u $ one core unit, 2 uA
@@ -35,28 +35,12 @@ xbd sb sb vss vss sg13_hv_nmos w=0.5u l=4u $ carries the shortfall, keeps sb low
 xbs1 vg sb bs vss sg13_hv_nmos w=2.5u l=0.5u $ 40 times xbd, a few uA at most
 xbs2 bs rf vss vss sg13_hv_nmos w=4u l=0.5u $ on only while the reference runs
 
-* complements of the trim bits
-* Both sides of every steering pair switch, so a unit drain keeps its level
-* whichever side takes the current. With the lata side held at vbc the drains
-* moved by about 1 V, and the 18 to 150 nA unit current took up to 1.4 us to
-* slew the drawn wiring on them, so a search found codes the settled DAC
-* disagreed with.
-xi0_p t0b t0 vdda vdda sg13_hv_pmos w=1u l=0.45u $ logic, minimum length
-xi0_n t0b t0 vss vss sg13_hv_nmos w=0.5u l=0.45u $ logic, minimum length
-xi1_p t1b t1 vdda vdda sg13_hv_pmos w=1u l=0.45u $ logic, minimum length
-xi1_n t1b t1 vss vss sg13_hv_nmos w=0.5u l=0.45u $ logic, minimum length
-xi2_p t2b t2 vdda vdda sg13_hv_pmos w=1u l=0.45u $ logic, minimum length
-xi2_n t2b t2 vss vss sg13_hv_nmos w=0.5u l=0.45u $ logic, minimum length
-xi3_p t3b t3 vdda vdda sg13_hv_pmos w=1u l=0.45u $ logic, minimum length
-xi3_n t3b t3 vss vss sg13_hv_nmos w=0.5u l=0.45u $ logic, minimum length
-xi4_p t4b t4 vdda vdda sg13_hv_pmos w=1u l=0.45u $ logic, minimum length
-xi4_n t4b t4 vss vss sg13_hv_nmos w=0.5u l=0.45u $ logic, minimum length
-xi5_p t5b t5 vdda vdda sg13_hv_pmos w=1u l=0.45u $ logic, minimum length
-xi5_n t5b t5 vss vss sg13_hv_nmos w=0.5u l=0.45u $ logic, minimum length
-xi6_p t6b t6 vdda vdda sg13_hv_pmos w=1u l=0.45u $ logic, minimum length
-xi6_n t6b t6 vss vss sg13_hv_nmos w=0.5u l=0.45u $ logic, minimum length
-
 * binary bits 0 to 2
+* Both sides of every steering pair switch, from the level shifter's two
+* outputs, so a unit drain keeps its level whichever side takes the current.
+* With the lata side held at vbc the drains moved by about 1 V, and the 18 to
+* 150 nA unit current took up to 1.4 us to slew the drawn wiring on them, so a
+* search found codes the settled DAC disagreed with.
 xs0 s0 vg vdda trim_u1
 xs1 s1 vg vdda trim_u2
 xs2 s2 vg vdda trim_u4

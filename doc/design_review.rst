@@ -235,12 +235,9 @@ with ``signoff sim signoff/pipsar.toml comp --corner CORNER`` or as part of
        24 to 70 fF of wiring in 0.5 to 1.4 us, longer than a search step of
        240 ns. A start 2 us later missed the same way (doc/notes/core.md).
      - serious
-     - Both sides of every steering pair now switch, from the bit and its
-       complement, and each segment's lata path is the dual of its latb
-       network. With the core redrawn, the residual of every trim seed is
-       0.12 to 0.36, 0.04 to 0.20 and 0.04 to 0.36 mV at tt, ss_cold and
-       ff_hot, and the slow-ramp run at ff_hot gives 0.36 mV (signoff sim,
-       extracted core).
+     - Both sides of every steering pair now switch, from the two outputs
+       of each trim bit's level shifter, and each segment's lata path is the
+       dual of its latb network. Residuals are in the README.
      - ``trim`` and ``trim_ramp`` rows trim_residual, search_votes_one_rail
        and vdda_ramp_calibration at every corner;
        tests/test_trimdac_networks.py for the steering logic

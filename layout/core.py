@@ -31,9 +31,9 @@ ROWS = [
      "xbias.xoi_c", "xbias.xov_p", "xbias.xci_p", "xbias.xcv_p", "xbias.xok_p*",
      "xtrim.xrf_s", "xtrim.xrf_c", "xtrim.xsp", "xbias.xm2"],
 
-    # trim units, then the bit inverters, steering pairs and segment networks over three rows
+    # trim units, then their steering pairs and segment networks over three rows
     "array",
-    ["xtrim.xi*", "xtrim.xw*"] + [f"xtrim.xv{k}" for k in range(1, 3)],
+    ["xtrim.xw*"] + [f"xtrim.xv{k}" for k in range(1, 3)],
     [f"xtrim.xv{k}" for k in range(3, 10)],
     [f"xtrim.xv{k}" for k in range(10, 16)],
 

@@ -1,6 +1,5 @@
 # Trim DAC steering networks
 import os
-import re
 
 import pytest
 
@@ -88,8 +87,10 @@ def test_instances_pass_the_complements():
         line = next(words for words in top if words[0] == f"xv{number}")
         assert line[-1] == f"trim_seg{number}"
         assert line[2:10] == ["t3", "t4", "t5", "t6", "t3b", "t4b", "t5b", "t6b"]
-    inverters = {words[1]: words[2] for words in top if re.fullmatch(r"xi\d_[pn]", words[0])}
-    assert inverters == {f"t{k}b": f"t{k}" for k in range(7)}
+    pairs = [words for words in top if words[0].startswith("xw")]
+    assert [words[1:4] for words in pairs] == [[f"s{k}", f"t{k}", f"t{k}b"] for k in range(3)]
+    ports = cells["trimdac"]["ports"]
+    assert ports[:14] == [f"t{k}" for k in range(7)] + [f"t{k}b" for k in range(7)]
 
 
 def test_a_missing_netlist_fails():

@@ -45,7 +45,7 @@ Every figure below comes from the drawn core's extracted netlist with the cdac, 
 | first decision of the analog top for +0.2 V and -0.2 V (the project's own row) | 0 wrong | 0 | | |
 | drawn core: DRC errors, LVS, delay at 0.8 mV (signoff/core.toml) | 0, match, at most 25 ns | 0, match, 21.3 | 23.3 | 20.8 |
 
-delay_ns runs from the input step to the crossing of the third stage's outputs thp and thn. The output latch then decides once the enable delay ends, and resolve_ns is the time from rdy to the winning output at half vdda. The adc, ripple and trim runs start from a 50 ns supply ramp with no operating point and hold their time step to 0.5 ns, which lets every run finish at every corner (doc/notes/benches.md). The offset before trim is read from a fast ramp, one decision per 2.4 mV, so it is coarse. Every steering pair of the trim DAC switches both sides, from the trim bit and its complement, so a unit's drain keeps its level whichever latch node takes its current. With the lata side held at vbc, the drawn wiring on the drains slewed for up to 1.4 us after each trial, and the search ended up to a few steps off (doc/notes/core.md). The planted fault, the comparator's inputs swapped, is caught by input_polarity: both first decisions take the wrong rail (polarity_errors 4). The bias bench puts the vdda threshold of ok at 2.63, 2.73 and 2.48 V at tt, ss_cold and ff_hot.
+delay_ns runs from the input step to the crossing of the third stage's outputs thp and thn. The output latch then decides once the enable delay ends, and resolve_ns is the time from rdy to the winning output at half vdda. The adc, ripple and trim runs start from a 50 ns supply ramp with no operating point and hold their time step to 0.5 ns, which lets every run finish at every corner (doc/notes/benches.md). The offset before trim is read from a fast ramp, one decision per 2.4 mV, so it is coarse. Every steering pair of the trim DAC switches both sides, from the two outputs of the trim bit's lsup, so a unit's drain keeps its level whichever latch node takes its current. With the lata side held at vbc, the drawn wiring on the drains slewed for up to 1.4 us after each trial, and the search ended up to a few steps off (doc/notes/core.md). The planted fault, the comparator's inputs swapped, is caught by input_polarity: both first decisions take the wrong rail (polarity_errors 4). The bias bench puts the vdda threshold of ok at 2.63, 2.73 and 2.48 V at tt, ss_cold and ff_hot.
 
 ## Getting started
 
@@ -115,7 +115,7 @@ The trim and trimdac benches run five fixed mismatch seeds at each corner beside
 
 ## Layout
 
-The core (bias, trim DAC and comparator) is drawn by layout/core.py, a klayout.db script that places the kit's PCells row by row from a table and wires each net on Metal3 tracks with Metal2 straps and Metal4 risers. The output latch and third-stage rows are wired as mirror images of themselves, so the paired nets see equal coupling. `make layout` writes build/layout/core.gds, and `make picture` redraws doc/core_layout.png from it. The core is 144.5 um by 660.5 um (0.095 mm2). signoff/core.toml checks it on its own (DRC in the kit's KLayout deck, LVS, and core_delay on the extracted core), and signoff/pipsar.toml simulates its extracted netlist in every converter and comparator bench. doc/notes/layout.md gives the floorplan, the matching and the failures met.
+The core (bias, trim DAC and comparator) is drawn by layout/core.py, a klayout.db script that places the kit's PCells row by row from a table and wires each net on Metal3 tracks with Metal2 straps and Metal4 risers. The output latch and third-stage rows are wired as mirror images of themselves, so the paired nets see equal coupling. `make layout` writes build/layout/core.gds, and `make picture` redraws doc/core_layout.png from it. The core is 144.5 um by 648.0 um (0.094 mm2). signoff/core.toml checks it on its own (DRC in the kit's KLayout deck, LVS, and core_delay on the extracted core), and signoff/pipsar.toml simulates its extracted netlist in every converter and comparator bench. doc/notes/layout.md gives the floorplan, the matching and the failures met.
 
 The planted layout fault floating_ties (tests/faults/floating_ties.patch) leaves out the Via1 of every substrate and well tie, and LVS catches it.
 

@@ -107,5 +107,5 @@ The first guess was that the search started before the DAC reference settled. A 
 
 The cause was the steering. The lata side of each steering pair and segment had its gate at vbc, so the unit drains sat at vbc plus a threshold while steered to lata and near the latch node while steered to latb, about 1 V apart (2.30 to 2.38 V against 1.27 to 1.38 V in an operating point of the bias and trim DAC at tt with the latch nodes held at 0.9 V). The drawn wiring puts 24 to 70 fF on each of those nodes (xtrim_s0 to xtrim_g15 in the extracted netlist), which 18 to 150 nA slew in 0.5 to 1.4 us, so a bit moved to lata delivered its current late. The search changes the code every 240 ns, saw too little current on lata at each trial, and kept bits it should have dropped.
 
-Both sides now switch. Seven inverters in the trim DAC give the complements of t0 to t6, each binary pair takes t on its latb side and the complement on its lata side, and each segment's lata path is the dual of its latb network on the complements (tests/test_trimdac_networks.py checks both networks at every code). In the same operating point the unit drains now sit at 1.25 to 1.38 V in either state. With the core redrawn, the trim run at tt (signoff sim trim --corner tt --samples 5, extracted core) gives residuals of 0.12 to 0.36 mV at codes 53 to 70 with no vote on two rails.
+Both sides now switch. Each lsup already gives both polarities, so the core takes the complements t0b to t6b as ports, each binary pair takes t on its latb side and the complement on its lata side, and each segment's lata path is the dual of its latb network on the complements (tests/test_trimdac_networks.py checks both networks at every code). In the same operating point the unit drains now sit at 1.25 to 1.38 V in either state. A first cut made the complements with seven inverters inside the trim DAC. Its trim runs met the residual at every corner, but each inverter output jumps between the rails in the trimdac bench's DC sweep of the codes, so the sweep fell back to gmin stepping about 400 times at ss_cold and a run took 14 minutes on the loaded machine against 1 to 2.5 minutes before.
 

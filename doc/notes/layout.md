@@ -4,14 +4,14 @@ The core (bias, trim DAC and comparator) is drawn by layout/core.py in klayout.d
 
 ## Floorplan
 
-The core is 144.5 um wide and 660.5 um tall (0.095 mm2). Its rows run from the bottom up:
+The core is 144.5 um wide and 648.0 um tall (0.094 mm2). Its rows run from the bottom up:
 
 | Rows | Contents |
 |---|---|
 | 1 | bias resistors xr1 and xrv (bent rppd), the bias compensation cap and the three decoupling caps |
 | 2, 3 | bias and trim reference NMOS, then PMOS, with xm2 in a well of its own |
 | 4 to 7 | the 247 trim units (PMOS of 0.4 um by 20 um) turned upright, with a dummy at each end of each row |
-| 8 to 10 | inverters of the trim bits, trim steering pairs of bits 0 to 2 and the 15 segment networks |
+| 8 to 10 | trim steering pairs of bits 0 to 2 and the 15 segment networks |
 | 11 | tail source, input pair and bleeds |
 | 12, 13 | latch units |
 | 14 | push-pull units, clamp replica and equalizer |
@@ -94,7 +94,22 @@ Keeping every foreign riser clear of the mirrored rows first took rst to 33 fF, 
 
 ### The segment networks load latb more than lata
 
-Each of the 15 segment networks joins latb through up to four PMOS and lata through one, so latb has 35 drain straps in rows 8 and 9 against 18 on lata. Extracted, lata carries 85 fF and latb 108 fF, 20 fF of the difference being coupling to the segment nodes. Swapping the two tracks in those channels balanced the totals (96 fF and 93 fF) but lengthened the delay of the −0.8 mV case from 26 to 46 ns at tt, and moving both tracks outward gave 32 ns, so neither was kept. The delay depends on more than the total load of each node, which was not analysed further. Since the lata path of each segment became the dual network on the complements of the trim bits, with its own straps in rows 8 to 10, lata carries 102 fF and latb 118 fF in the extracted netlist.
+Each of the 15 segment networks joins latb through up to four PMOS and lata through one, so latb has 35 drain straps in rows 8 and 9 against 18 on lata. Extracted, lata carries 85 fF and latb 108 fF, 20 fF of the difference being coupling to the segment nodes. Swapping the two tracks in those channels balanced the totals (96 fF and 93 fF) but lengthened the delay of the −0.8 mV case from 26 to 46 ns at tt, and moving both tracks outward gave 32 ns, so neither was kept. The delay depends on more than the total load of each node, which was not analysed further. Since the lata path of each segment became the dual network on the complements of the trim bits, with its own straps in rows 8 to 10, lata carries 101 fF and latb 118 fF in the extracted netlist.
+
+### The comparator delay moved with the split of the segment rows
+
+Once both sides of the trim steering switch, each segment's drain node reaches lata or latb through a conducting PMOS, so the latch nodes see part of the 24 to 70 fF that the wiring puts on those nodes. The delay at 0.8 mV at ff_hot then depended on how the steering pairs and the 15 segment networks were split over the three steering rows (signoff sim signoff/core.toml comp --corner ff_hot, extracted core):
+
+| Row split (first row, second row, third row) | delay down, up (ns) |
+|---|---|
+| pairs and segments 1 to 2, 3 to 8, 9 to 15 | 27.7, 25.7 |
+| pairs and segments 1 to 2, 3 to 9, 10 to 15 | 22.8, 21.8 |
+| pairs and segments 1 to 3, 4 to 9, 10 to 15 | 25.8, 21.2 |
+| pairs and segments 1 to 3, 4 to 10, 11 to 15 | 21.9, 22.9 |
+| pairs and segments 1 to 4, 5 to 10, 11 to 15 | 27.1, 22.0 |
+| pairs and segments 1 to 7, then 8 to 15 (two rows) | 24.5, 21.9 |
+
+The second split is kept. It gives 22.0 and 23.9 ns at tt and ss_cold, against 25 ns allowed, so the margin is about 1 ns, and the coupling between the segment wiring and the latch nodes that sets it was not analysed further.
 
 ## Open items
 
