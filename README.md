@@ -135,14 +135,16 @@ Each script exits with 0 when clean, 1 on a violation and 2 when it cannot run (
 
 `make -k crossings` runs the comp, trimdac, bias and bias_loop benches, and two trim seeds, at four crossings defined in benches/crossings/crossings.toml. Each crossing pairs a transistor corner with passives of the other side: ss_hot (ss, 125 C, 1.14 V, 3.0 V, bcs), ff_cold (ff, -55 C, 1.26 V, 3.6 V, wcs), ff_hot_low (ff, 125 C, 1.14 V, 3.0 V, wcs) and ss_cold_high (ss, -55 C, 1.14 V, 3.6 V, bcs). `signoff sim` takes no fewer than two samples, so the trim part runs two seeds. `make -k mismatch-30` runs the trim and trimdac benches with 30 fixed seeds at tt and prints the offset sigma and largest offset, the worst residual and the worst step.
 
-The crossings below come from `make -k crossings-blocks` on the drawn core (extracted layout), the core as committed with this README. The trim seeds of `make crossings-trim` have not been run yet.
+The crossings below come from `make -k crossings` on the drawn core (extracted layout), the core as committed with this README.
 
-| Crossing | trimdac step, range | bias start-up, ok threshold | bias loop margin | comp |
-|---|---|---|---|---|
-| ss_hot | 0.53, 33.0 mV | 0.39 us, 2.88 V | 71.5 deg | no figures: the 1.5 ns en-low pulse does not reach the comparator through the level shifter, so no enable delay follows it (delay 23.4 ns and no wrong decision before it) |
-| ff_cold | 0.31, 19.2 mV | 0.54 us, 2.38 V | no figure: the operating point of the loop deck ran over 20 minutes and was stopped | no figures: the operating point before the transient failed |
-| ff_hot_low | 0.44, 27.3 mV | 0.46 us, 2.29 V | 73.6 deg | no figures, as at ss_hot; before it, delay 28.2 ns against 25 ns, 7 wrong decisions and an enable delay of 89 ns |
-| ss_cold_high | 0.37, 23.1 mV | 0.43 us, 2.86 V | 68.7 deg | no figures, as at ss_hot; before it, delay 18.6 ns and no wrong decision |
+| Crossing | trimdac step, range | bias start-up, ok threshold | bias loop margin | comp | trim, two seeds |
+|---|---|---|---|---|---|
+| ss_hot | 0.53, 33.0 mV | 0.39 us, 2.88 V | 71.5 deg | no figures: the 1.5 ns en-low pulse does not reach the comparator through the level shifter, so no enable delay follows it (before it, delay 20.2 ns, enable delay 61.9 ns, no wrong decision) | codes 66 and 60, residuals 0.04 and 0.12 mV |
+| ff_cold | 0.31, 19.2 mV | 0.54 us, 2.38 V | 71.3 deg | delay 24.5 ns, enable delay 80.6 ns and 74.9 ns after the short reset, no wrong decision, Vce at most 1.10 V | codes 63 and 66, residuals 0.20 and 0.04 mV |
+| ff_hot_low | 0.44, 27.3 mV | 0.46 us, 2.29 V | 73.6 deg | no figures, as at ss_hot; before it, delay 29.3 ns against 25 ns, an enable delay of 89 ns, and 7 wrong decisions, because both outputs are still low when en falls 95 ns after it rose | running |
+| ss_cold_high | 0.37, 23.1 mV | 0.43 us, 2.86 V | 68.7 deg | no figures, as at ss_hot; before it, delay 18.4 ns and no wrong decision | running |
+
+The enable delay follows the bias current and the ramp capacitor, so the wcs passives lengthen it. At ff_cold and ff_hot_low it exceeds the 65 ns that the conversion budget allows, and at ff_hot_low ten decisions of about 100 ns each would no longer fit in the 1 us conversion period. Neither crossing is a signoff corner, and the converter was not simulated there.
 
 `make mismatch-30-trim` was run on the schematic of the same core (`signoff sim signoff/pipsar.toml trim --corner tt --samples 30 -j 3 --schematic`, because the drawn trim DAC was not ready then): the offset before trim has a sigma of 1.88 mV and a largest value of 4.47 mV (sample 5), and the worst residual after trim is 0.44 mV (sample 6), with no search vote taken on two rails. `make mismatch-30-trimdac` was run on the schematic before the layout key was set: the largest trim step over 30 seeds at tt is 0.390 to 0.463 mV (mean 0.423, sigma 0.019), and a 30-seed run at ff_hot (`signoff sim signoff/pipsar.toml trimdac --corner ff_hot --samples 30`) gave 0.477 to 0.553 mV. Neither has been run on the extracted core.
 

@@ -40,15 +40,15 @@ In each latch row every group (xda, xdb, xxa, xxb) is centred on the row's axis.
 
 ## Results
 
-`signoff run signoff/core.toml` ends in SIGNOFF FAIL. DRC finds zero errors in the kit's KLayout deck, LVS matches, 3.75 pF of wiring is extracted and the planted fault floating_ties is caught by LVS, but core_delay is 25.34 ns at ss_cold against its 25 ns limit (21.98 and 22.76 ns at ff_hot and tt). `make rules` finds no LU.b or wide-metal spacing violation. The comp bench on the extracted core (`signoff sim signoff/pipsar.toml comp --corner C`) gives:
+`signoff run signoff/core.toml` ends in SIGNOFF PASS on the committed layout. DRC finds zero errors in the kit's KLayout deck, LVS matches, 3.96 pF of wiring is extracted, and the planted fault floating_ties is caught by LVS. `make rules` finds no LU.b or wide-metal spacing violation. The comp bench of that run, on the extracted core, gives:
 
 | Corner | Delay at 0.8 mV (limit 25 ns) | Enable delay after a short reset (at least 45 ns) | wrong_decisions | both_high_v | resolve_ns |
 |---|---|---|---|---|---|
-| tt | 22.8 ns | 48.0 ns | 0 | 51 uV | 4.0 ns |
-| ss_cold | 25.3 ns | 40.1 ns | 0 | 42 uV | 2.8 ns |
-| ff_hot | 22.0 ns | 52.6 ns | 0 | 63 uV | 6.0 ns |
+| tt | 22.0 ns | 61.2 ns | 0 | 51 uV | 4.0 ns |
+| ss_cold | 23.9 ns | 53.4 ns | 0 | 42 uV | 2.9 ns |
+| ff_hot | 22.8 ns | 64.0 ns | 0 | 62 uV | 6.3 ns |
 
-The extracted wiring of la and lb is 17.1 fF each, dp and dn carry 3.84 fF each, and each couples 1.0 fF to the latch node of its own side and less than 0.15 fF to the other. thp and thn carry the same wiring to within 0.1 fF.
+The extracted wiring of la and lb is 17.1 fF each, dp and dn carry 3.84 fF each, and each couples 1.0 fF to the latch node of its own side and less than 0.15 fF to the other. thp and thn carry 7.55 and 7.59 fF (the extracted netlist of that run).
 
 ## Failures met
 
@@ -113,4 +113,4 @@ The second split is kept. It gives 22.0 and 23.9 ns at tt and ss_cold, against 2
 
 ## Open items
 
-At ss_cold the comparator delay is 25.3 ns against its 25 ns limit, and the enable delay after a 1.5 ns reset is 40.1 ns against 45 ns. The short-reset delay at ss_cold was 41.5 ns on the first mirrored layout and was not measured on the layout before the mirrored rows, so it is not known whether the mirroring caused it. It falls with a slower rst, which discharges the ramp only while it is high. The delay split between the two polarities (18 and 23 ns at tt) comes from the first stage and follows the unequal loads of lata and latb above.
+The delay at 0.8 mV leaves about 1 ns of margin at ss_cold and depends on the split of the trim steering rows (above). The delay split between the two polarities comes from the first stage and follows the unequal loads of lata and latb.
