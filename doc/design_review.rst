@@ -36,8 +36,9 @@ with ``signoff sim signoff/pipsar.toml comp --corner CORNER`` or as part of
      - Every offset-setting HBT is a unit of one npn13G2 with its own rppd
        emitter resistor of about 80 mV, repeated four and three times per
        side. A 36-seed DC run at tt gave 1.9 mV sigma, largest 4.2 mV.
-     - ``trim`` offset_mv over 5 seeds at tt, ss_cold and ff_hot; the
-       30-seed make target is not built yet
+     - ``trim`` offset_mv over 5 seeds at tt, ss_cold and ff_hot;
+       ``make mismatch-30`` on the extracted core: 1.96 mV sigma, largest
+       4.51 mV over 30 seeds at tt
    * - O3
      - Latch hysteresis under mismatch. A cross-coupled loop gain near one
        makes decisions depend on the previous bit.
@@ -97,9 +98,10 @@ with ``signoff sim signoff/pipsar.toml comp --corner CORNER`` or as part of
      - The trim step spreads by 1.58 over corners.
      - moderate
      - Step 0.40, 0.33 and 0.49 mV and range 25.1, 20.7 and 30.6 mV at tt,
-       ss_cold and ff_hot on the schematic (``trimdac``). The crossings are
-       not run yet.
-     - ``trimdac`` at every corner; crossings listed in signoff/pending
+       ss_cold and ff_hot on the schematic (``trimdac``). At the four
+       crossings the extracted core gives 0.31 to 0.53 mV and 19.2 to
+       33.0 mV (``make crossings``).
+     - ``trimdac`` at every corner; ``make crossings``
    * - B4
      - The search starts before the bias settles.
      - serious
@@ -173,7 +175,8 @@ with ``signoff sim signoff/pipsar.toml comp --corner CORNER`` or as part of
        one segment for seven units, and each unit is W 0.4 um, L 20 um. The
        largest step under mismatch was 0.41 to 0.44, 0.34 to 0.38 and 0.50
        to 0.53 mV over five seeds at tt, ss_cold and ff_hot, and at most
-       0.553 mV over 30 seeds at ff_hot (schematic).
+       0.553 mV over 30 seeds at ff_hot (schematic). On the extracted core
+       the worst of 30 seeds at tt is 0.460 mV (``make mismatch-30``).
      - row trim_step_mismatch (five seeds at every corner);
        ``make mismatch-30``
    * - R4

@@ -141,12 +141,21 @@ The crossings below come from `make -k crossings` on the drawn core (extracted l
 |---|---|---|---|---|---|
 | ss_hot | 0.53, 33.0 mV | 0.39 us, 2.88 V | 71.5 deg | no figures: the 1.5 ns en-low pulse does not reach the comparator through the level shifter, so no enable delay follows it (before it, delay 20.2 ns, enable delay 61.9 ns, no wrong decision) | codes 66 and 60, residuals 0.04 and 0.12 mV |
 | ff_cold | 0.31, 19.2 mV | 0.54 us, 2.38 V | 71.3 deg | delay 24.5 ns, enable delay 80.6 ns and 74.9 ns after the short reset, no wrong decision, Vce at most 1.10 V | codes 63 and 66, residuals 0.20 and 0.04 mV |
-| ff_hot_low | 0.44, 27.3 mV | 0.46 us, 2.29 V | 73.6 deg | no figures, as at ss_hot; before it, delay 29.3 ns against 25 ns, an enable delay of 89 ns, and 7 wrong decisions, because both outputs are still low when en falls 95 ns after it rose | running |
-| ss_cold_high | 0.37, 23.1 mV | 0.43 us, 2.86 V | 68.7 deg | no figures, as at ss_hot; before it, delay 18.4 ns and no wrong decision | running |
+| ff_hot_low | 0.44, 27.3 mV | 0.46 us, 2.29 V | 73.6 deg | no figures, as at ss_hot; before it, delay 29.3 ns against 25 ns, an enable delay of 89 ns, and 7 wrong decisions, because both outputs are still low when en falls 95 ns after it rose | no figures: at about 97 ns a comparison the search ends at 3.60 us, after the bench's strobe train takes over at 3.5 us |
+| ss_cold_high | 0.37, 23.1 mV | 0.43 us, 2.86 V | 68.7 deg | no figures, as at ss_hot; before it, delay 18.4 ns and no wrong decision | codes 64 and 65, residuals 0.20 and 0.12 mV |
 
 The enable delay follows the bias current and the ramp capacitor, so the wcs passives lengthen it. At ff_cold and ff_hot_low it exceeds the 65 ns that the conversion budget allows, and at ff_hot_low ten decisions of about 100 ns each would no longer fit in the 1 us conversion period. Neither crossing is a signoff corner, and the converter was not simulated there.
 
-`make mismatch-30-trim` was run on the schematic of the same core (`signoff sim signoff/pipsar.toml trim --corner tt --samples 30 -j 3 --schematic`, because the drawn trim DAC was not ready then): the offset before trim has a sigma of 1.88 mV and a largest value of 4.47 mV (sample 5), and the worst residual after trim is 0.44 mV (sample 6), with no search vote taken on two rails. `make mismatch-30-trimdac` was run on the schematic before the layout key was set: the largest trim step over 30 seeds at tt is 0.390 to 0.463 mV (mean 0.423, sigma 0.019), and a 30-seed run at ff_hot (`signoff sim signoff/pipsar.toml trimdac --corner ff_hot --samples 30`) gave 0.477 to 0.553 mV. Neither has been run on the extracted core.
+`make -k mismatch-30` was run on the drawn core (extracted layout), the core as committed with this README, at tt:
+
+| Figure over 30 seeds | Value |
+|---|---|
+| offset before trim, sigma | 1.96 mV |
+| offset before trim, largest | 4.51 mV (sample 7) |
+| residual after trim, worst | 0.44 mV (sample 28), against 0.8 mV |
+| search votes taken with both rails high | 0 in every seed |
+| largest trim step, worst | 0.460 mV (sample 22), against 0.6 mV |
+| largest trim step, mean and sigma | 0.426 mV, 0.016 mV |
 
 ## Open items
 
