@@ -110,10 +110,11 @@ with ``signoff sim signoff/pipsar.toml comp --corner CORNER`` or as part of
    * - B5
      - CI time over the CPU limit.
      - moderate
-     - Not met. An adc or ripple run takes 31 to 36 minutes beside the
-       other benches and a trim run 8 to 13, and CI took 80 minutes and 369
-       CPU-minutes on 8 cores. The speed-ups tried are in
-       doc/notes/benches.md. Each bench's run time is in the README.
+     - Not met. An adc run takes 42 to 44 minutes beside the other benches,
+       a ripple run 32 to 34 and a trim run 9 to 11, and CI took 67 minutes
+       on 8 cores, with about 460 minutes of simulation runs. The speed-ups
+       tried are in doc/notes/benches.md. Each bench's run time is in the
+       README.
      - CI run time
    * - S1
      - Calibration can run on a half-risen vdda, and the wrong code stays.

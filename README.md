@@ -17,35 +17,35 @@ pipsar is a 10-bit, 1 MS/s asynchronous successive-approximation ADC macro for I
 
 ## Results
 
-Every figure below comes from the drawn core's extracted netlist with the cdac, level shifters and engine around it, simulated by `signoff run signoff/pipsar.toml` and `signoff run signoff/core.toml` as `.ci/run` calls them, in a run on a fresh clone of commit "List the trim rows that the drawn core misses at ff_hot". In that run the ripple bench gave no figure at ff_hot, because its conversions, 0.85 us long on the drawn core, straddled the ripple windows. The windows now open 70 ns before each conversion, and the ff_hot figure is from `signoff sim signoff/pipsar.toml ripple --corner ff_hot` with that bench (extracted core). The model rows, the logic bench and the flow are not built yet.
+Every figure below comes from the drawn core's extracted netlist with the cdac, level shifters and engine around it, simulated by `signoff run signoff/pipsar.toml` and `signoff run signoff/core.toml` as `.ci/run` calls them, in a run on a fresh clone of commit "Record the crossings of the drawn core and the comparator's row-split sensitivity". The model rows, the logic bench and the flow are not built yet.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | code error of eight DC inputs after calibration | at most 2 LSB | 0 | 0 | 0 |
 | first valid code after enable | at most 10 us | 6.28 | 6.24 | 6.35 |
 | power from both rails at 1 MS/s | at most 400 uW | 316 (296 simulated plus the 20 uW engine allowance; vref 9.2 uW beside it) | | |
-| mid-scale code shift under 20 mVpp, 10 MHz ripple | at most 1 LSB | 1 | 1 | 1 |
-| residual offset after trim, largest of 5 seeds | at most 0.8 mV | not met: 3 of 5 seeds end more than 1 mV off (0.04 and 0.44 mV for the other two) | 0.44 (0.12 to 0.44) | not met: 3 of 5 seeds end more than 1 mV off (0.44 and 0.76 mV for the other two) |
-| offset before trim at code 64, 5 seeds (reported only) | | -2.2 to 2.6 (two seeds) | -2.3 to 2.6 | -2.0 and -1.9 (two seeds) |
-| trim search votes with both rails high | 0 (the project's own row) | 0 (two seeds give figures) | 0 | 0 (two seeds give figures) |
-| residual offset after a search during a 10 us vdda ramp | at most 0.8 mV (the project's own row) | 0.12 | 0.20 | not met: the search ends more than 1 mV off |
-| time from ok to the search start during that ramp | at least 0 (the project's own row) | 1.37 us | 1.24 us | no figure, the run fails as above (its log gives 1.44 us) |
-| comparator delay at 0.8 mV (delay_ns, to the third stage's crossing) | at most 25 ns | 21.3 | 23.3 | 20.8 |
-| output latch resolve time after rdy at 0.8 mV (reported only) | | 4.0 | 2.8 | 6.1 |
-| output level before the enable delay ends | at most 0.3 V | 9 uV | 8 uV | 26 uV |
+| mid-scale code shift under 20 mVpp, 10 MHz ripple | at most 1 LSB | 0 | 0 | 0 |
+| residual offset after trim, largest of 5 seeds | at most 0.8 mV | 0.36 (0.04 to 0.36) | 0.36 (0.04 to 0.36) | 0.52 (0.04 to 0.52) |
+| offset before trim at code 64, 5 seeds (reported only) | | -2.2 to 0.2 | -2.3 to 0.1 | -4.4 to 5.2 |
+| trim search votes with both rails high | 0 (the project's own row) | 0 | 0 | 0 |
+| residual offset after a search during a 10 us vdda ramp | at most 0.8 mV (the project's own row) | 0.20 | 0.20 | 0.36 |
+| time from ok to the search start during that ramp | at least 0 (the project's own row) | 1.37 us | 1.24 us | 1.44 us |
+| comparator delay at 0.8 mV (delay_ns, to the third stage's crossing) | at most 25 ns | 22.0 | 23.9 | 22.7 |
+| output latch resolve time after rdy at 0.8 mV (reported only) | | 4.0 | 2.8 | 6.3 |
+| output level before the enable delay ends | at most 0.3 V | 9 uV | 0.29 mV | 23 uV |
 | lower output after the enable delay (the project's own row) | at most 0.3 V | 51 uV | 42 uV | 62 uV |
 | wrong decisions in the comp bench (the project's own row) | 0 | 0 | 0 | 0 |
-| enable delay after a 1.5 ns en-low pulse (the project's own row) | at least 45 ns | 57.2 | 47.5 | 63.0 |
-| highest npn13G2 Vce | at most 1.5 V | 1.15 | 1.19 | 1.10 |
+| enable delay after a 1.5 ns en-low pulse (the project's own row) | at least 45 ns | 60.9 | 52.8 | 64.7 |
+| highest npn13G2 Vce | at most 1.5 V | 1.15 | 1.19 | 1.09 |
 | largest trim step | at most 0.6 mV | 0.40 | 0.33 | 0.49 |
-| largest trim step, 5 mismatch seeds (the project's own row) | at most 0.6 mV | 0.43 (0.40 to 0.43) | 0.36 (0.33 to 0.36) | 0.52 (0.49 to 0.52) |
+| largest trim step, 5 mismatch seeds (the project's own row) | at most 0.6 mV | 0.45 (0.41 to 0.45) | 0.37 (0.34 to 0.37) | 0.54 (0.50 to 0.54) |
 | trim range about code 64 | at least 18 mV | 25.0 | 20.7 | 30.5 |
 | bias start-up to 5% | at most 1 us | 0.48 | 0.56 | 0.40 |
 | bias loop phase margin (the project's own row) | at least 45 degrees | 71.0 | 71.8 | 71.0 |
 | first decision of the analog top for +0.2 V and -0.2 V (the project's own row) | 0 wrong | 0 | | |
-| drawn core: DRC errors, LVS, delay at 0.8 mV (signoff/core.toml) | 0, match, at most 25 ns | 0, match, 21.3 | 23.3 | 20.8 |
+| drawn core: DRC errors, LVS, delay at 0.8 mV (signoff/core.toml) | 0, match, at most 25 ns | 0, match, 22.0 | 23.9 | 22.8 |
 
-delay_ns runs from the input step to the crossing of the third stage's outputs thp and thn. The output latch then decides once the enable delay ends, and resolve_ns is the time from rdy to the winning output at half vdda. The adc, ripple and trim runs start from a 50 ns supply ramp with no operating point and hold their time step to 0.5 ns, which lets every run finish at every corner (doc/notes/benches.md). The offset before trim is read from a fast ramp, one decision per 2.4 mV, so it is coarse. Every steering pair of the trim DAC switches both sides, from the two outputs of the trim bit's lsup, so a unit's drain keeps its level whichever latch node takes its current. With the lata side held at vbc, the drawn wiring on the drains slewed for up to 1.4 us after each trial, and the search ended up to a few steps off (doc/notes/core.md). The planted fault, the comparator's inputs swapped, is caught by input_polarity: both first decisions take the wrong rail (polarity_errors 4). The bias bench puts the vdda threshold of ok at 2.63, 2.73 and 2.48 V at tt, ss_cold and ff_hot.
+delay_ns runs from the input step to the crossing of the third stage's outputs thp and thn. The output latch then decides once the enable delay ends, and resolve_ns is the time from rdy to the winning output at half vdda. The adc, ripple and trim runs start from a 50 ns supply ramp with no operating point and hold their time step to 0.5 ns, which lets every run finish at every corner (doc/notes/benches.md). The offset before trim is read from a fast ramp, one decision per 2.4 mV, so it is coarse. The stretch residual of 0.4 mV is missed by one ff_hot seed (0.52 mV). Every steering pair of the trim DAC switches both sides, from the two outputs of the trim bit's lsup, so a unit's drain keeps its level whichever latch node takes its current. With the lata side held at vbc, the drawn wiring on the drains slewed for up to 1.4 us after each trial, and the search ended up to a few steps off (doc/notes/core.md). The planted fault, the comparator's inputs swapped, is caught by input_polarity: both first decisions take the wrong rail (polarity_errors 4). The bias bench puts the vdda threshold of ok at 2.63, 2.73 and 2.48 V at tt, ss_cold and ff_hot.
 
 ## Getting started
 
@@ -101,17 +101,17 @@ Each row of the specification is printed by one bench. Every bench takes its sup
 
 | Bench | Deck | What it runs | Figures | Wall time of one run in CI |
 |---|---|---|---|---|
-| adc | benches/adc.sp, benches/adc_post.py | pipsar_analog with the engine through d_cosim, inputs through 50 ohm, vref behind 10 ohm with 100 nF, a full-scale 490 kHz sine until calibration ends, then the centres of codes 32, 169, 306, 443, 580, 717, 854 and 991 in turn at 1 MS/s | code_error_lsb, first_code_us, power_uw (with the 20 uW engine allowance from vdd added), vref_power_uw | 43 to 46 minutes |
-| ripple | benches/ripple.sp, benches/ripple_post.py | the same converter at the centre of code 512, three conversions on a quiet vdda, then one at each of three phases of a 20 mVpp, 10 MHz square ripple with 2 ns edges | code_shift_lsb, quiet_code | 35 to 36 minutes |
-| trim | benches/trim.sp, benches/trim_post.py | core with level shifters and the engine, both inputs from vcm through the top-plate switch and loaded by 6.3 pF, the engine's search, then one decision every 120 ns while the input ramps up and down at the found code and up at code 64 | residual_mv, offset_mv, hysteresis_mv, trim_code, two_rail_votes (search votes taken while both rails were high) | 9 to 13 minutes |
+| adc | benches/adc.sp, benches/adc_post.py | pipsar_analog with the engine through d_cosim, inputs through 50 ohm, vref behind 10 ohm with 100 nF, a full-scale 490 kHz sine until calibration ends, then the centres of codes 32, 169, 306, 443, 580, 717, 854 and 991 in turn at 1 MS/s | code_error_lsb, first_code_us, power_uw (with the 20 uW engine allowance from vdd added), vref_power_uw | 42 to 44 minutes |
+| ripple | benches/ripple.sp, benches/ripple_post.py | the same converter at the centre of code 512, three conversions on a quiet vdda, then one at each of three phases of a 20 mVpp, 10 MHz square ripple with 2 ns edges | code_shift_lsb, quiet_code | 32 to 34 minutes |
+| trim | benches/trim.sp, benches/trim_post.py | core with level shifters and the engine, both inputs from vcm through the top-plate switch and loaded by 6.3 pF, the engine's search, then one decision every 120 ns while the input ramps up and down at the found code and up at code 64 | residual_mv, offset_mv, hysteresis_mv, trim_code, two_rail_votes (search votes taken while both rails were high) | 9 to 11 minutes |
 | trim_ramp | benches/trim_ramp.sp, benches/trim_post.py --ramp | the trim bench's circuit with vdda rising from 0 over 10 us while en is high and clk runs, then the up and down ramps at the found code | residual_mv, cal_wait_us (ok rising to cal rising), cal_vdda_v, two_rail_votes | 11 to 12 minutes |
-| polarity | benches/polarity.sp | pipsar_analog with its controls held by sources, one MSB decision after sampling +0.2 V and one after -0.2 V | polarity_errors | 3.5 minutes |
+| polarity | benches/polarity.sp | pipsar_analog with its controls held by sources, one MSB decision after sampling +0.2 V and one after -0.2 V | polarity_errors | 3.7 minutes |
 | comp | benches/comp.sp | core, 400 mV to 0.8 mV steps both ways with a 5 ns en-low pulse, 0 V and 50 uV, a 1.5 ns en-low pulse, a vdda step while en is high, power-up and power-down with an overdrive | delay_ns, resolve_ns, null_leak_v, both_high_v, wrong_decisions, vce_max_v, enable_short_ns | 2 to 4 minutes |
-| trimdac | benches/trimdac.sp | core at DC, trip point at each of the 128 trim codes | step_mv, range_mv | 1 to 2.5 minutes, five mismatch seeds at each corner besides the nominal run |
+| trimdac | benches/trimdac.sp | core at DC, trip point at each of the 128 trim codes | step_mv, range_mv | 1 to 2 minutes, five mismatch seeds at each corner besides the nominal run |
 | bias_loop | benches/bias_loop.py | bias core with its loop opened at the gate of xm2 (found by its nets in the drawn core), voltage and current injection (Middlebrook), 1 Hz to 100 GHz | phase_margin_deg, unity_gain_mhz, loop_gain_db | 12 to 21 seconds |
 | bias | benches/bias.sp | power-up from pd, and a 10 us ramp of vdda | startup_us, ok_vdda_v | 4 seconds |
 
-The trim and trimdac benches run five fixed mismatch seeds at each corner besides, for trimdac, the nominal run, and every other bench one run at each corner (polarity at tt only). The times in the table are the wall times of each run in the CI run that made the results above, each ngspice on one thread with up to eight runs sharing the eight cores and a few other runs beside them. The whole .ci/run took 68 minutes and 401 CPU-minutes, against the plan's 30 minutes and 200 CPU-minutes, because the adc and ripple runs hold their step to 0.5 ns and every speed-up tried made runs stop (doc/notes/benches.md). This budget is not met and stands in `signoff/pending`; on a machine with two cores CI would exceed its 120-minute limit. signoff/pipsar.toml doubles every time-out (patience = 2) so that a converter run beside the others is not cut off. The planted fault now reruns only the 3.5-minute polarity bench.
+The trim and trimdac benches run five fixed mismatch seeds at each corner besides, for trimdac, the nominal run, and every other bench one run at each corner (polarity at tt only). The times in the table are the wall times of each run in the CI run that made the results above, each ngspice on one thread with up to eight runs sharing the eight cores and a few other runs beside them. The whole .ci/run took 67 minutes, and its simulation runs add up to about 460 minutes (each ngspice on one thread, so this is close to their CPU time, with four more of this project's sweeps sharing the machine for the first 15 minutes), against the plan's 30 minutes and 200 CPU-minutes, because the adc and ripple runs hold their step to 0.5 ns and every speed-up tried made runs stop (doc/notes/benches.md). This budget is not met and stands in `signoff/pending`; on a machine with two cores CI would exceed its 120-minute limit. signoff/pipsar.toml doubles every time-out (patience = 2) so that a converter run beside the others is not cut off. The planted fault reruns only the polarity bench.
 
 ## Layout
 
