@@ -38,9 +38,8 @@ xbs2 bs rf vss vss sg13_hv_nmos w=4u l=0.5u $ on only while the reference runs
 * binary bits 0 to 2
 * Both sides of every steering pair switch, from the level shifter's two
 * outputs, so a unit drain keeps its level whichever side takes the current.
-* With the lata side held at vbc the drains moved by about 1 V, and the 18 to
-* 150 nA unit current took up to 1.4 us to slew the drawn wiring on them, so a
-* search found codes the settled DAC disagreed with.
+* A drain that moves has to be slewed by the unit current through tens of fF
+* of wiring, which takes longer than a search step (doc/notes/core.md).
 xs0 s0 vg vdda trim_u1
 xs1 s1 vg vdda trim_u2
 xs2 s2 vg vdda trim_u4
@@ -115,7 +114,8 @@ xb latb t s vdda sg13_hv_pmos w=0.5u l=0.45u $ small, the bit current is at most
 * segment's number, and its dual on the complements conducts otherwise, so each
 * segment needs no decoder and no node in it jumps between the rails in a DC
 * sweep. A network node that is cut from s drains through a PMOS under body
-* effect, which leaves a tail of about 0.1 step 40 ns after a carry.
+* effect. With one-sided steering this left a tail of about 0.1 step 40 ns
+* after a carry, which has not been measured again since.
 .subckt trim_seg1 s t3 t4 t5 t6 t3b t4b t5b t6b lata latb vdda
 xa6 lata t6b s vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
 xa5 lata t5b s vdda sg13_hv_pmos w=0.3u l=0.45u $ least width, so its nodes hold little charge
