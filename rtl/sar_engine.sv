@@ -21,6 +21,7 @@ module sar_engine (
 
   logic       clear_n;
   logic       alive;
+  logic       ok_held, ready_clear_n;
   logic       valid;
   logic       valid_1, valid_2, valid_late;
   logic       ok_meta, ok_sync;
@@ -132,13 +133,22 @@ module sar_engine (
 
   // Update the code after the tenth decision
   always_ff @(posedge valid_late or negedge alive)
-    if (!alive) begin
-      code <= 10'd0;
-      finish <= 1'b0;
-    end else if (busy) begin
-      finish <= position == 4'd0;
-      if (position == 4'd0) code <= {d[9:1], cmp_p};
-    end
+    if (!alive) code <= 10'd0;
+    else if (busy && position == 4'd0) code <= {d[9:1], cmp_p};
+
+  // Withdraw ready half a clk period after ok falls
+  // No old code may be offered while the engine holds and calibrates again.
+  // ok_sync itself would drop ready at the clk edge that reads the last code,
+  // so it is sampled on the falling edge first.
+  always_ff @(negedge clk or negedge clear_n)
+    if (!clear_n) ok_held <= 1'b0;
+    else ok_held <= ok_sync;
+
+  assign ready_clear_n = alive & ok_held;
+
+  always_ff @(posedge valid_late or negedge ready_clear_n)
+    if (!ready_clear_n) finish <= 1'b0;
+    else if (busy) finish <= position == 4'd0;
 
   // Rearm go once valid has fallen
   always_ff @(negedge valid_late or negedge ok_sync)
@@ -153,8 +163,8 @@ module sar_engine (
   // Raise ready after the code, drop it after the next MSB
   // ready moves on the falling edge of valid, so code has settled for the
   // comparator's clear time before ready rises.
-  always_ff @(negedge valid_late or negedge alive)
-    if (!alive) ready <= 1'b0;
+  always_ff @(negedge valid_late or negedge ready_clear_n)
+    if (!ready_clear_n) ready <= 1'b0;
     else ready <= finish;
 
 endmodule
