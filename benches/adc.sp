@@ -55,9 +55,11 @@ meas tran idd avg i(vvdd) from=8u to=12u
 meas tran idda avg i(vvdda) from=8u to=12u
 meas tran iref avg i(vvref) from=8u to=12u
 let core_power = -(idd*vdd_rail + idda*vdda_rail)*1e6
-let power = core_power + 20
+* The engine is event-driven here and draws nothing, so its power from the
+* flow at 1 MS/s (70.5 uW, typical library, vectorless) is added, rounded up.
+let power = core_power + 71
 let ref_power = -iref*0.8*1e6
-echo "engine allowance of 20 uW from vdd added to the simulated power"
+echo "engine allowance of 71 uW from vdd added to the simulated power"
 echo "power_uw = $&power"
 echo "vref_power_uw = $&ref_power"
 
