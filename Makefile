@@ -12,7 +12,7 @@ QUIET_SORRY = grep -v 'sorry: ifnone with an edge-sensitive path' $@.log || true
 .PHONY: all engine netlists layout picture convert signoff rules python-packages test test-engine test-python \
 	crossings crossings-blocks crossings-trim mismatch-30 mismatch-30-trimdac mismatch-30-trim
 
-all: engine netlists layout
+all: engine netlists layout model
 
 engine: $(BUILD)/engine/sar_engine.vvp
 
@@ -50,6 +50,22 @@ test-python: python-packages
 
 test: test-engine test-python
 
+# Real-number converter model in Verilator, with its SNDR top
+MODEL_SOURCES = model/verilator.vlt model/cells.sv rtl/sar_engine.sv model/pipsar_model.sv model/sndr_top.sv
+
+.PHONY: model
+
+model: $(BUILD)/model/sndr_top
+
+$(BUILD)/model/sndr_top: $(MODEL_SOURCES) model/build.py
+	python3 model/build.py $(BUILD)/model
+
+# Self-checking logic bench around the model, and the reset test in Icarus
+.PHONY: logic
+
+logic:
+	python3 benches/logic.py
+
 convert: all
 	signoff sim signoff/pipsar.toml adc --corner tt
 
@@ -63,6 +79,12 @@ rules:
 
 signoff: all
 	signoff run signoff/pipsar.toml
+
+# OpenROAD flow of the engine through routing, with its timing and power
+.PHONY: flow
+
+flow:
+	python3 flow/flow.py
 
 # Sweeps outside CI, each run on two cores
 # Run them with make -k, so that a part whose rows fail does not stop the next.

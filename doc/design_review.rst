@@ -129,25 +129,37 @@ with ``signoff sim signoff/pipsar.toml comp --corner CORNER`` or as part of
    * - S2
      - Rows that need the extracted core can pass on its schematic.
      - serious
-     - The core layout and its analog configuration are not built yet. The
-       rows hold the schematic until then, and the drawn core is listed in
-       signoff/pending.
-     - not built yet (signoff/pending)
+     - The core is drawn by layout/core.py. signoff/pipsar.toml gives the
+       core its layout key, so every converter, comparator and model bench
+       simulates its extracted netlist, and signoff/core.toml checks it on
+       its own.
+     - ``signoff run signoff/core.toml`` (DRC, LVS, core_delay on the
+       extracted core); every bench of ``signoff run signoff/pipsar.toml``
    * - S3
      - Model agreement measured at the model's own trim code hides search
        errors.
      - serious
-     - The model bench must run the engine's search on the transistor core
-       and compare residuals at each one's own code.
-     - not built yet (signoff/pending)
+     - The model bench runs the engine's search on the transistor core at
+       the same corner and seed, and compares the residual at the code it
+       finds with the model's residual at the model's own code. Both use the
+       decision point of each code: the DC trip point of the third stage plus
+       the output latch's shift, which a bisection of real decisions measures
+       in the same bench.
+     - ``model`` agreement_mv, row model_agreement, five seeds at every
+       corner. 14 of 15 runs agree exactly; ff_hot seed 2 misses by
+       0.455 mV, because the comparator's memory of its previous decision
+       tips the transistors' search, and is listed in signoff/pending
    * - S4
      - The width of ready was undefined, so logic sampling on the next clk
        edge could miss it.
      - moderate
      - code is stable before ready rises, ready holds until the MSB of the
        next conversion is captured (at least the enable delay past the next
-       clk edge), and code holds until the next update.
-     - ``make test-engine`` ready and code timing checks
+       clk edge), and code holds until the next update. The logic bench found
+       that ready stayed high with an old code after ok fell, so ready now
+       falls half a clk period after the synchronised ok (doc/notes/engine.md).
+     - ``make test-engine`` ready and code timing checks; ``logic``
+       failures, row logic_bench, which checks the timing at every conversion
    * - R1
      - At ff_hot both dual-rail outputs rise together at small overdrive.
        The losing rail reached 0.8 V at 0.8 mV and 2.6 V at 0 V, above
@@ -166,8 +178,11 @@ with ``signoff sim signoff/pipsar.toml comp --corner CORNER`` or as part of
      - The capture clock passes three instantiated sg13g2_dlygate4sd3_1
        cells, about 1.7 ns in the slow library against 1.0 ns of OR gate and
        setup. Icarus runs them without delay, so the benches are unchanged.
-     - ``make test-engine``; the flow's setup check of the capture flops is
-       not built yet (signoff/pending)
+       The flow keeps the cells (dont_touch, joined to the supplies after the
+       grid is built) and times the capture as a same-edge check from the
+       rail's rise, and its hold from the rail's fall after go falls.
+     - ``make test-engine``; ``flow`` capture_setup_slack_ns and
+       worst_slack_ns, row flow_slack, slow and fast corners with a 5% derate
    * - R3
      - Under mismatch the 63 to 64 carry of the trim DAC reached 0.67 mV at
        ff_hot, against 0.6 mV. The trimdac bench ran nominal devices only.

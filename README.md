@@ -17,13 +17,13 @@ pipsar is a 10-bit, 1 MS/s asynchronous successive-approximation ADC macro for I
 
 ## Results
 
-Every figure below comes from the drawn core's extracted netlist with the cdac, level shifters and engine around it, simulated by `signoff run signoff/pipsar.toml` and `signoff run signoff/core.toml` as `.ci/run` calls them, in a run on a fresh clone of commit "Record the crossings of the drawn core and the comparator's row-split sensitivity". The model rows, the logic bench and the flow are not built yet.
+Every transistor figure below comes from the drawn core's extracted netlist with the cdac, level shifters and engine around it, simulated by `signoff run signoff/pipsar.toml` and `signoff run signoff/core.toml` as `.ci/run` calls them, in a run on a fresh clone of commit "Bisect the decision points of the found code and the next one in the model bench, and list the one model agreement miss at ff_hot". The model figures come from the model bench in the same run, on parameters that it measured on the extracted core at the same corner and seed. doc/datasheet.md gives the same figures with plots.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | code error of eight DC inputs after calibration | at most 2 LSB | 0 | 0 | 0 |
 | first valid code after enable | at most 10 us | 6.28 | 6.24 | 6.35 |
-| power from both rails at 1 MS/s | at most 400 uW | 316 (296 simulated plus the 20 uW engine allowance; vref 9.2 uW beside it) | | |
+| power from both rails at 1 MS/s | at most 400 uW | 367 (296 simulated plus the 71 uW engine allowance; vref 9.2 uW beside it) | 312 | 431 |
 | mid-scale code shift under 20 mVpp, 10 MHz ripple | at most 1 LSB | 0 | 0 | 0 |
 | residual offset after trim, largest of 5 seeds | at most 0.8 mV | 0.36 (0.04 to 0.36) | 0.36 (0.04 to 0.36) | 0.52 (0.04 to 0.52) |
 | offset before trim at code 64, 5 seeds (reported only) | | -2.2 to 0.2 | -2.3 to 0.1 | -4.4 to 5.2 |
@@ -43,20 +43,33 @@ Every figure below comes from the drawn core's extracted netlist with the cdac, 
 | bias start-up to 5% | at most 1 us | 0.48 | 0.56 | 0.40 |
 | bias loop phase margin (the project's own row) | at least 45 degrees | 71.0 | 71.8 | 71.0 |
 | first decision of the analog top for +0.2 V and -0.2 V (the project's own row) | 0 wrong | 0 | | |
+| model SNDR, -1 dBFS sine, worst of 5 seeds (model) | at least 56 dB (stretch 59 dB) | 60.53 (60.53 to 60.62) | 60.66 (60.66 to 60.78) | 60.06 (60.06 to 60.18) |
+| model ENOB, worst of 5 seeds (model) | | 9.76 | 9.78 | 9.69 |
+| Walden figure of merit, P / (2^ENOB fs), with the adc bench's power (model ENOB) | | 422 fJ/step | 354 fJ/step | 524 fJ/step |
+| model SNDR with nominal devices (the project's own row, for the planted cdac fault) | at least 56 dB | 60.61 dB | | |
+| residual after trim, model against transistors, each at its own code, largest of 5 seeds | at most 0.4 mV | 0 (0 in every seed) | 0 (0 in every seed) | 0.455, not met (0 in the other four seeds) |
+| logic bench failures, reset test unknown outputs | 0, 0 | 0 failures in 22890 checks, 0 unknown bits | | |
+| flow: routing and design-rule violations, worst slack slow and fast with a 5% derate | 0, at least 0 ns | 0, 0.106 ns (fast hold; capture setup 1.11 ns slow, 0.49 ns fast) | | |
 | drawn core: DRC errors, LVS, delay at 0.8 mV (signoff/core.toml) | 0, match, at most 25 ns | 0, match, 22.0 | 23.9 | 22.8 |
 
-delay_ns runs from the input step to the crossing of the third stage's outputs thp and thn. The output latch then decides once the enable delay ends, and resolve_ns is the time from rdy to the winning output at half vdda. The adc, ripple and trim runs start from a 50 ns supply ramp with no operating point and hold their time step to 0.5 ns, which lets every run finish at every corner (doc/notes/benches.md). The offset before trim is read from a fast ramp, one decision per 2.4 mV, so it is coarse. The stretch residual of 0.4 mV is missed by one ff_hot seed (0.52 mV). Every steering pair of the trim DAC switches both sides, from the two outputs of the trim bit's lsup, so a unit's drain keeps its level whichever latch node takes its current. With the lata side held at vbc, the drawn wiring on the drains slewed for up to 1.4 us after each trial, and the search ended up to a few steps off (doc/notes/core.md). The planted fault, the comparator's inputs swapped, is caught by input_polarity: both first decisions take the wrong rail (polarity_errors 4). The bias bench puts the vdda threshold of ok at 2.63, 2.73 and 2.48 V at tt, ss_cold and ff_hot.
+delay_ns runs from the input step to the crossing of the third stage's outputs thp and thn. The output latch then decides once the enable delay ends, and resolve_ns is the time from rdy to the winning output at half vdda. The adc, ripple and trim runs start from a 50 ns supply ramp with no operating point and hold their time step to 0.5 ns, which lets every run finish at every corner (doc/notes/benches.md). The offset before trim is read from a fast ramp, one decision per 2.4 mV, so it is coarse. The stretch residual of 0.4 mV is missed by one ff_hot seed (0.52 mV). Every steering pair of the trim DAC switches both sides, from the two outputs of the trim bit's lsup, so a unit's drain keeps its level whichever latch node takes its current (doc/notes/core.md). The bias bench puts the vdda threshold of ok at 2.63, 2.73 and 2.48 V at tt, ss_cold and ff_hot.
+
+The adc bench adds 71 uW for the engine, which draws nothing in ngspice: the flow's report_power gives 70.5 uW at 1 MS/s at the typical corner (vectorless, with each comparator rail toggling 11 times a microsecond), above the plan's 20 uW, so the allowance was raised to it. The same 71 uW is in the ss_cold and ff_hot power, where the flow was not asked for the engine's power. The figure of merit uses each corner's adc power and the worst seed's ENOB. The flow gives the engine 4621 um2 of standard cells.
+
+The model's noise is an estimate from .noise (0.125, 0.085 and 0.19 mV rms at tt, ss_cold and ff_hot), because ngspice has no periodic noise analysis and its transient has no device noise. The model's trim table is the DC trip point of every code from the trimdac walk, shifted by the output latch's own offset, which the bench bisects with ten real decisions at the code the transistors found and at the next one up (doc/notes/benches.md). The model's search for the agreement runs without noise, as the transistors' does. In ff_hot seed 2 the transistors' search drops code 56 after three unanimous votes, where the bisection of real decisions at that code keeps it by 0.045 mV, so the comparator's memory of its previous decision tips the search. The model has no memory term, the agreement there is 0.455 mV against 0.4 mV, and the row stands in signoff/pending.
+
+The planted faults are each caught by their rows: the comparator's inputs swapped by input_polarity (polarity_errors 4), a block of 64 unit capacitors lost from the P half of bit 8 by sndr_nominal (the model's SNDR falls to 27.6 dB), the first two votes of each trim bit written to one slot by logic_bench (36 failures), and the vias of the core's substrate and well ties left out by the core's LVS.
 
 ## Getting started
 
-You need the tools of this machine kind: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Icarus Verilog 13, KLayout 0.30 with its Python module behind `$PYTHON_EXE`, GNU make, python3 with NumPy, and the sign-off command `signoff`. `signoff` is a tool this project needs and does not contain. It judges every row of the specification, and only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+You need the tools of this machine kind: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Icarus Verilog 13, Verilator 5, Yosys with read_slang, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout 0.30 with its Python module behind `$PYTHON_EXE`, GNU make, python3 with NumPy, and the sign-off command `signoff`. The datasheet plots also need matplotlib (`python3 -m pip install matplotlib`). `signoff` is a tool this project needs and does not contain. It judges every row of the specification, and only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make convert` | builds the engine and the generated netlists, then runs the whole converter on transistors at the typical corner (calibration and eight DC inputs) and prints each code |
-| `make test` | installs pytest and NumPy if they are missing, runs the engine's Icarus test and the Python tests of the measurement scripts |
+| `make convert` | builds the engine, the generated netlists, the drawn core and the model, then runs the whole converter on transistors at the typical corner (calibration and eight DC inputs) and prints each code |
+| `make test` | installs pytest and NumPy if they are missing, runs the engine's Icarus test and the Python tests of the measurement scripts and of the model |
 
 `make signoff` runs `signoff run signoff/pipsar.toml` on every bench, corner and mismatch sample, and `bash .ci/run` is the whole continuous-integration job.
 
@@ -93,7 +106,7 @@ When en rises, pd falls and the engine waits for ok and then for two rising edge
 
 Each rising edge of clk ends tracking (sample falls) and starts a conversion. Each bit is timed by the comparator's dual-rail valid (cmp_p or cmp_n), so the engine needs no clock faster than clk. The code transfer is code = floor((vinp - vinn) / 1.5625 mV) + 512, clipped to 0 and 1023, so +0.749 V gives 991 and -0.749 V gives 32.
 
-code changes only when the tenth decision is captured. ready rises on the next falling edge of valid, so code is stable when ready rises. ready stays high until the MSB of the next conversion has been captured, which is at least the comparator's enable delay (45 ns) after the next rising edge of clk. code holds until the tenth decision of that next conversion. Read code at the rising edge of ready, or at any rising edge of clk while ready is high.
+code changes only when the tenth decision is captured. ready rises on the next falling edge of valid, so code is stable when ready rises. ready stays high until the MSB of the next conversion has been captured, which is at least the comparator's enable delay (45 ns) after the next rising edge of clk. code holds until the tenth decision of that next conversion. When ok falls, ready falls at the next falling edge of clk after the synchronised ok has fallen, so no old code is offered during the hold and the new calibration. Read code at the rising edge of ready, or at any rising edge of clk while ready is high.
 
 ## Benches
 
@@ -101,17 +114,20 @@ Each row of the specification is printed by one bench. Every bench takes its sup
 
 | Bench | Deck | What it runs | Figures | Wall time of one run in CI |
 |---|---|---|---|---|
-| adc | benches/adc.sp, benches/adc_post.py | pipsar_analog with the engine through d_cosim, inputs through 50 ohm, vref behind 10 ohm with 100 nF, a full-scale 490 kHz sine until calibration ends, then the centres of codes 32, 169, 306, 443, 580, 717, 854 and 991 in turn at 1 MS/s | code_error_lsb, first_code_us, power_uw (with the 20 uW engine allowance from vdd added), vref_power_uw | 42 to 44 minutes |
-| ripple | benches/ripple.sp, benches/ripple_post.py | the same converter at the centre of code 512, three conversions on a quiet vdda, then one at each of three phases of a 20 mVpp, 10 MHz square ripple with 2 ns edges | code_shift_lsb, quiet_code | 32 to 34 minutes |
-| trim | benches/trim.sp, benches/trim_post.py | core with level shifters and the engine, both inputs from vcm through the top-plate switch and loaded by 6.3 pF, the engine's search, then one decision every 120 ns while the input ramps up and down at the found code and up at code 64 | residual_mv, offset_mv, hysteresis_mv, trim_code, two_rail_votes (search votes taken while both rails were high) | 9 to 11 minutes |
-| trim_ramp | benches/trim_ramp.sp, benches/trim_post.py --ramp | the trim bench's circuit with vdda rising from 0 over 10 us while en is high and clk runs, then the up and down ramps at the found code | residual_mv, cal_wait_us (ok rising to cal rising), cal_vdda_v, two_rail_votes | 11 to 12 minutes |
-| polarity | benches/polarity.sp | pipsar_analog with its controls held by sources, one MSB decision after sampling +0.2 V and one after -0.2 V | polarity_errors | 3.7 minutes |
-| comp | benches/comp.sp | core, 400 mV to 0.8 mV steps both ways with a 5 ns en-low pulse, 0 V and 50 uV, a 1.5 ns en-low pulse, a vdda step while en is high, power-up and power-down with an overdrive | delay_ns, resolve_ns, null_leak_v, both_high_v, wrong_decisions, vce_max_v, enable_short_ns | 2 to 4 minutes |
+| adc | benches/adc.sp, benches/adc_post.py | pipsar_analog with the engine through d_cosim, inputs through 50 ohm, vref behind 10 ohm with 100 nF, a full-scale 490 kHz sine until calibration ends, then the centres of codes 32, 169, 306, 443, 580, 717, 854 and 991 in turn at 1 MS/s | code_error_lsb, first_code_us, power_uw (with the 71 uW engine allowance from vdd added), vref_power_uw | 42 to 44 minutes |
+| ripple | benches/ripple.sp, benches/ripple_post.py | the same converter at the centre of code 512, three conversions on a quiet vdda, then one at each of three phases of a 20 mVpp, 10 MHz square ripple with 2 ns edges | code_shift_lsb, quiet_code | 32 to 33 minutes |
+| trim | benches/trim.sp, benches/trim_post.py | core with level shifters and the engine, both inputs from vcm through the top-plate switch and loaded by 6.3 pF, the engine's search, then one decision every 120 ns while the input ramps up and down at the found code and up at code 64 | residual_mv, offset_mv, hysteresis_mv, trim_code, two_rail_votes (search votes taken while both rails were high) | 10 to 11 minutes |
+| trim_ramp | benches/trim_ramp.sp, benches/trim_post.py --ramp | the trim bench's circuit with vdda rising from 0 over 10 us while en is high and clk runs, then the up and down ramps at the found code | residual_mv, cal_wait_us (ok rising to cal rising), cal_vdda_v, two_rail_votes | 9 to 10 minutes |
+| polarity | benches/polarity.sp | pipsar_analog with its controls held by sources, one MSB decision after sampling +0.2 V and one after -0.2 V | polarity_errors | 3.2 minutes |
+| comp | benches/comp.sp | core, 400 mV to 0.8 mV steps both ways with a 5 ns en-low pulse, 0 V and 50 uV, a 1.5 ns en-low pulse, a vdda step while en is high, power-up and power-down with an overdrive | delay_ns, resolve_ns, null_leak_v, both_high_v, wrong_decisions, vce_max_v, enable_short_ns | 2 to 5 minutes |
 | trimdac | benches/trimdac.sp | core at DC, trip point at each of the 128 trim codes | step_mv, range_mv | 1 to 2 minutes, five mismatch seeds at each corner besides the nominal run |
-| bias_loop | benches/bias_loop.py | bias core with its loop opened at the gate of xm2 (found by its nets in the drawn core), voltage and current injection (Middlebrook), 1 Hz to 100 GHz | phase_margin_deg, unity_gain_mhz, loop_gain_db | 12 to 21 seconds |
-| bias | benches/bias.sp | power-up from pd, and a 10 us ramp of vdda | startup_us, ok_vdda_v | 4 seconds |
+| bias_loop | benches/bias_loop.py | bias core with its loop opened at the gate of xm2 (found by its nets in the drawn core), voltage and current injection (Middlebrook), 1 Hz to 100 GHz | phase_margin_deg, unity_gain_mhz, loop_gain_db | 8 to 19 seconds |
+| bias | benches/bias.sp | power-up from pd, and a 10 us ramp of vdda | startup_us, ok_vdda_v | 2 seconds |
+| model | benches/model.py, model/ | at each corner and seed: the trim DAC's DC trip point at every code (the trimdac walk), the cdac unit capacitances, the comparator's input-referred noise from .noise and its input capacitance, the decision point by a bisection of ten real decisions and the delay at eight overdrives, and the engine's trim search on the transistor core; then the real-number model on these parameters, its own search and a -1 dBFS coherent sine of 8192 conversions | sndr_db, agreement_mv, enob, model_code, transistor_code, noise_mv, offset_mv, latch_shift_mv | 6 to 14 minutes |
+| logic | benches/logic.py, tests/logic/ | the engine inside the model in Verilator, a self-checking bench of calibrations, conversions, en, rst_n and ok dropped mid-way and the ready and code timing, then the reset test in Icarus | failures, reset_unknowns | 24 seconds |
+| flow | flow/flow.py | the kit's OpenROAD-flow-scripts flow on sar_engine through routing, then OpenSTA on the routed design at the slow and the fast corner alone with a 5% derate, and report_power at the typical corner | violations, worst_slack_ns, capture_setup_slack_ns, area_um2, power_uw | 62 seconds |
 
-The trim and trimdac benches run five fixed mismatch seeds at each corner besides, for trimdac, the nominal run, and every other bench one run at each corner (polarity at tt only). The times in the table are the wall times of each run in the CI run that made the results above, each ngspice on one thread with up to eight runs sharing the eight cores and a few other runs beside them. The whole .ci/run took 67 minutes, and its simulation runs add up to about 460 minutes (each ngspice on one thread, so this is close to their CPU time, with four more of this project's sweeps sharing the machine for the first 15 minutes), against the plan's 30 minutes and 200 CPU-minutes, because the adc and ripple runs hold their step to 0.5 ns and every speed-up tried made runs stop (doc/notes/benches.md). This budget is not met and stands in `signoff/pending`; on a machine with two cores CI would exceed its 120-minute limit. signoff/pipsar.toml doubles every time-out (patience = 2) so that a converter run beside the others is not cut off. The planted fault reruns only the polarity bench.
+The trim, trimdac and model benches run five fixed mismatch seeds at each corner besides, for trimdac at every corner and for model at tt, the nominal run, and every other bench one run at each corner (polarity at tt only). The times in the table are the wall times of each run in the CI run that made the results above, each ngspice on one thread with up to eight runs sharing the eight cores. The whole .ci/run took 92 minutes, and its runs add up to about 606 minutes (each ngspice on one thread, so this is close to their CPU time), against the plan's 30 minutes and 200 CPU-minutes, because the adc and ripple runs hold their step to 0.5 ns and every speed-up tried made runs stop (doc/notes/benches.md), and the model bench's transistor search and bisection take 6 to 14 minutes a seed. This budget is not met and stands in `signoff/pending`; on a machine with two cores CI would exceed its 120-minute limit. signoff/pipsar.toml doubles every time-out (patience = 2) so that a converter run beside the others is not cut off. The planted faults rerun the polarity bench, one nominal model run at tt and the logic bench, 7 minutes in all.
 
 ## Layout
 
@@ -163,6 +179,8 @@ The enable delay follows the bias current and the ramp capacitor, so the wcs pas
 
 ## Documents
 
+- doc/datasheet.md is the datasheet: pins, power-up, operation and timing, and every row of the specification with its figure at each corner and where it comes from. Its plots in doc/plots/ are drawn by `python3 doc/plots.py --run FOLDER`, where FOLDER is the output folder of `signoff run signoff/pipsar.toml` (build/signoff/pipsar by default), from that run and from `make mismatch-30`.
+- model/README.md describes the real-number model, its equations and its parameter and codes files.
 - doc/design_review.rst holds the review of the plan with the case, fix and covering run of each finding.
 - doc/notes/ holds a short note for each design failure met, with its cause and fix.
 - The comparator follows B. R. Sissons, "Silicon Germanium BiCMOS Comparator Designed for Use in An Extreme Environment Analog to Digital Converter" (M.S. thesis, University of Arkansas, 2017), Chapters 3 to 5. The offset search follows P. Rella, J. Fernandes, D. Brito, "Radiation Hardened Comparator", Section II.

@@ -67,3 +67,13 @@ Every run here is a hand rerun of a signoff run folder of the comparator with th
 - Kept: the trim bench's two ramps at the found code now span ±1 mV at the same slope (1.33 mV/us, one decision per 0.16 mV), which shortens the run from 11.7 to 8.7 us. The slow-vdda variant uses the same ramps. On tt samples 3 and 4 the short bench found the same codes (59 and 74) and residuals of 0.36 and 0.20 mV against 0.32 and 0.16 mV, and hysteresis of -0.01 and -0.01 mV against 0.15 and 0.15 mV. Each trip point is read midway between two decisions 0.16 mV apart, and the shorter ramps place the decisions differently, so these figures move by up to one decision step between the two benches. The planted fault aims at a short polarity check of the analog top (4 minutes) in place of the adc run (30 minutes), which it fails as well.
 
 So the 0.5 ns step stays, because it is the only setting under which every run tried has finished, and the converter runs cannot reach the 8 CPU-minutes planned for the adc: even the 5 ns run that finished took 23 minutes. The adc and ripple runs spend their time in about 250 steps of about 60 ps around each of the roughly 110 decisions, and each step loads 1129 PSP transistors and 2077 cap_cmim.
+
+## Model bench: the DC trip point is not where the comparator decides
+
+The first model bench gave the model the trip point of each trim code from the trimdac walk, the crossing of the third stage at DC. Its delay run then took the wrong rail at 0.2 mV and at 0.05 mV in two of five tt seeds, and at tt seed 3 the model's search ended at code 65 where the transistors' ended at 66. The output latch adds its own offset behind the third stage, divided by the gain to the third stage (114 at tt, 431 at ss_cold, 26.5 at ff_hot), so the comparator decides up to 1.7 mV (ff_hot) away from the DC crossing.
+
+Second cut: the delay run first bisects the decision point at code 64 with ten real decisions (a behavioural offset held on a capacitor in the testbench moves against each decision by a step that halves each cycle, 1.28 mV first), and the model's table is the DC walk shifted by that amount. 13 of 15 runs then agreed exactly. ss_cold seed 3 missed by 0.24 mV because the model's noise tipped its last bit, ff_hot seed 2 missed by 0.45 mV (model code 56, transistors 55), and ff_hot seed 4 took the other rail at 0.05 mV right after the bisection.
+
+Third cut: the same with the bisection at the code the transistors found, behind the top-plate switch and the 6.3 pF load as in the search, and the model's search for the agreement run without noise, because ngspice's transient has none (the spectrum keeps the noise). ff_hot seed 2 still missed by 0.45 mV. A rerun of its search with the rails saved showed three unanimous cmp_n votes at code 56, where the bisection at code 55 put the decision point of code 56 at -0.045 mV. The shift is not the same at every code: at a carry the steering changes which devices load lata and latb.
+
+Fourth cut, kept: the bisection runs at the found code and at the next code up, the two codes that settle the search's last bit, and the model takes each one's own decision point there and the found code's shift elsewhere. Either rail may win below 0.5 mV of overdrive in the delay run, because the previous decision can still tip the comparator there. The 15 runs (`signoff sim signoff/pipsar.toml model --corner tt,ss_cold,ff_hot`) then agreed exactly in 14, and ff_hot seed 2 still missed by 0.455 mV: the bisection at code 56 itself gives -0.045 mV, so the static decision point keeps code 56, while the search drops it with three unanimous votes that follow three cmp_p votes at code 48 (about 3.9 mV of overdrive). The comparator therefore carries a memory of its previous decision of at least 0.045 mV at ff_hot, where the gain to the third stage is 26. The model has no memory term, and the row stays open in signoff/pending with this figure. A memory term would need its own bisection after primed decisions of each sign.
