@@ -147,8 +147,10 @@ with ``signoff sim signoff/pipsar.toml comp --corner CORNER`` or as part of
        in the same bench.
      - ``model`` agreement_mv, row model_agreement, five seeds at every
        corner. 14 of 15 runs agree exactly; ff_hot seed 2 misses by
-       0.455 mV, because the comparator's memory of its previous decision
-       tips the transistors' search, and is listed in signoff/pending
+       0.455 mV, because inside the search the decision point of code 56
+       lies about 0.1 mV above the bisection's (a shorter reset, a primed
+       previous decision and the power-up timing explain about a third of
+       it), and is listed in signoff/pending
    * - S4
      - The width of ready was undefined, so logic sampling on the next clk
        edge could miss it.

@@ -17,7 +17,7 @@ pipsar is a 10-bit, 1 MS/s asynchronous successive-approximation ADC macro for I
 
 ## Results
 
-Every transistor figure below comes from the drawn core's extracted netlist with the cdac, level shifters and engine around it, simulated by `signoff run signoff/pipsar.toml` and `signoff run signoff/core.toml` as `.ci/run` calls them, in a run on a fresh clone of commit "Bisect the decision points of the found code and the next one in the model bench, and list the one model agreement miss at ff_hot". The model figures come from the model bench in the same run, on parameters that it measured on the extracted core at the same corner and seed. doc/datasheet.md gives the same figures with plots.
+Every transistor figure below comes from the drawn core's extracted netlist with the cdac, level shifters and engine around it, simulated by `signoff run signoff/pipsar.toml` and `signoff run signoff/core.toml` as `.ci/run` calls them, in a run on a fresh clone of commit "Add the model, logic and flow benches to sign-off with the planted MSB-group fault, the datasheet with its plots, and the results". The model figures come from the model bench in the same run, on parameters that it measured on the extracted core at the same corner and seed. doc/datasheet.md gives the same figures with plots.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -56,7 +56,7 @@ delay_ns runs from the input step to the crossing of the third stage's outputs t
 
 The adc bench adds 71 uW for the engine, which draws nothing in ngspice: the flow's report_power gives 70.5 uW at 1 MS/s at the typical corner (vectorless, with each comparator rail toggling 11 times a microsecond), above the plan's 20 uW, so the allowance was raised to it. The same 71 uW is in the ss_cold and ff_hot power, where the flow was not asked for the engine's power. The figure of merit uses each corner's adc power and the worst seed's ENOB. The flow gives the engine 4621 um2 of standard cells.
 
-The model's noise is an estimate from .noise (0.125, 0.085 and 0.19 mV rms at tt, ss_cold and ff_hot), because ngspice has no periodic noise analysis and its transient has no device noise. The model's trim table is the DC trip point of every code from the trimdac walk, shifted by the output latch's own offset, which the bench bisects with ten real decisions at the code the transistors found and at the next one up (doc/notes/benches.md). The model's search for the agreement runs without noise, as the transistors' does. In ff_hot seed 2 the transistors' search drops code 56 after three unanimous votes, where the bisection of real decisions at that code keeps it by 0.045 mV, so the comparator's memory of its previous decision tips the search. The model has no memory term, the agreement there is 0.455 mV against 0.4 mV, and the row stands in signoff/pending.
+The model's noise is an estimate from .noise (0.125, 0.085 and 0.19 mV rms at tt, ss_cold and ff_hot), because ngspice has no periodic noise analysis and its transient has no device noise. The model's trim table is the DC trip point of every code from the trimdac walk, shifted by the output latch's own offset, which the bench bisects with ten real decisions at the code the transistors found and at the next one up (doc/notes/benches.md). The model's search for the agreement runs without noise, as the transistors' does. In ff_hot seed 2 the transistors' search drops code 56 after three unanimous votes, where the bisection of real decisions at that code keeps it by 0.045 mV. Rerun by hand with offsets at its input, the search puts that decision point near +0.1 mV, and a shorter reset, a primed previous decision and the time since power-up explain only about a third of the difference (doc/notes/benches.md). The model has no term for it, the agreement there is 0.455 mV against 0.4 mV, and the row stands in signoff/pending.
 
 The planted faults are each caught by their rows: the comparator's inputs swapped by input_polarity (polarity_errors 4), a block of 64 unit capacitors lost from the P half of bit 8 by sndr_nominal (the model's SNDR falls to 27.6 dB), the first two votes of each trim bit written to one slot by logic_bench (36 failures), and the vias of the core's substrate and well ties left out by the core's LVS.
 
@@ -127,7 +127,7 @@ Each row of the specification is printed by one bench. Every bench takes its sup
 | logic | benches/logic.py, tests/logic/ | the engine inside the model in Verilator, a self-checking bench of calibrations, conversions, en, rst_n and ok dropped mid-way and the ready and code timing, then the reset test in Icarus | failures, reset_unknowns | 24 seconds |
 | flow | flow/flow.py | the kit's OpenROAD-flow-scripts flow on sar_engine through routing, then OpenSTA on the routed design at the slow and the fast corner alone with a 5% derate, and report_power at the typical corner | violations, worst_slack_ns, capture_setup_slack_ns, area_um2, power_uw | 62 seconds |
 
-The trim, trimdac and model benches run five fixed mismatch seeds at each corner besides, for trimdac at every corner and for model at tt, the nominal run, and every other bench one run at each corner (polarity at tt only). The times in the table are the wall times of each run in the CI run that made the results above, each ngspice on one thread with up to eight runs sharing the eight cores. The whole .ci/run took 92 minutes, and its runs add up to about 606 minutes (each ngspice on one thread, so this is close to their CPU time), against the plan's 30 minutes and 200 CPU-minutes, because the adc and ripple runs hold their step to 0.5 ns and every speed-up tried made runs stop (doc/notes/benches.md), and the model bench's transistor search and bisection take 6 to 14 minutes a seed. This budget is not met and stands in `signoff/pending`; on a machine with two cores CI would exceed its 120-minute limit. signoff/pipsar.toml doubles every time-out (patience = 2) so that a converter run beside the others is not cut off. The planted faults rerun the polarity bench, one nominal model run at tt and the logic bench, 7 minutes in all.
+The trim, trimdac and model benches run five fixed mismatch seeds at each corner besides, for trimdac at every corner and for model at tt, the nominal run, and every other bench one run at each corner (polarity at tt only). The times in the table are the wall times of each run in the CI run that made the results above, each ngspice on one thread with up to eight runs sharing the eight cores. The whole .ci/run took 89 minutes; in the CI run before it, of the same benches (92 minutes), the runs added up to about 606 minutes (each ngspice on one thread, so this is close to their CPU time). Both stand against the plan's 30 minutes and 200 CPU-minutes, because the adc and ripple runs hold their step to 0.5 ns and every speed-up tried made runs stop (doc/notes/benches.md), and the model bench's transistor search and bisection take 6 to 14 minutes a seed. This budget is not met and stands in `signoff/pending`; on a machine with two cores CI would exceed its 120-minute limit. signoff/pipsar.toml doubles every time-out (patience = 2) so that a converter run beside the others is not cut off. The planted faults rerun the polarity bench, one nominal model run at tt and the logic bench, 7 minutes in all.
 
 ## Layout
 

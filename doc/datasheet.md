@@ -48,7 +48,7 @@ The figures below say where each comes from: the extracted core (the drawn core'
 
 ## Performance
 
-The rows of the specification and their figures follow. Transistor figures come from `signoff run signoff/pipsar.toml` and `signoff run signoff/core.toml` as `.ci/run` calls them, on a fresh clone of commit "Bisect the decision points of the found code and the next one in the model bench, and list the one model agreement miss at ff_hot", with the drawn core's extracted netlist. Model figures come from the model bench in the same run: the real-number model on parameters that the bench measured on the extracted core at the same corner and mismatch seed. Its noise is an estimate from .noise, because ngspice has no periodic noise analysis and its transient has no device noise. Rows with five seeds give the worst seed, with the range in parentheses.
+The rows of the specification and their figures follow. Transistor figures come from `signoff run signoff/pipsar.toml` and `signoff run signoff/core.toml` as `.ci/run` calls them, on a fresh clone of commit "Add the model, logic and flow benches to sign-off with the planted MSB-group fault, the datasheet with its plots, and the results", with the drawn core's extracted netlist. Model figures come from the model bench in the same run: the real-number model on parameters that the bench measured on the extracted core at the same corner and mismatch seed. Its noise is an estimate from .noise, because ngspice has no periodic noise analysis and its transient has no device noise. Rows with five seeds give the worst seed, with the range in parentheses.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -78,9 +78,9 @@ The model is the real-number SystemVerilog model in model/ run in Verilator, wit
 
 ### Not met
 
-- Model agreement at ff_hot seed 2: 0.455 mV against 0.4 mV. The transistors' search drops code 56 after three unanimous votes that follow three cmp_p votes at code 48, while a bisection of real decisions at code 56 keeps it by 0.045 mV, so the comparator's memory of its previous decision tips the search there. The model has no memory term. The other 14 runs agree exactly, and the residual at the transistors' code (0.49 mV) meets the residual row.
+- Model agreement at ff_hot seed 2: 0.455 mV against 0.4 mV. The transistors' search drops code 56 with three unanimous cmp_n votes, while a bisection of real decisions at code 56 keeps it by 0.045 mV. Rerun by hand with offsets at its input, the search puts the decision point of code 56 near +0.1 mV; a shorter reset, a primed previous decision and the time since power-up move the bisection only to -0.010 mV (doc/notes/benches.md, fifth attempt). The model has no term for this shift of about 0.1 mV inside the search. The other 14 runs agree exactly, and the residual at the transistors' code (0.49 mV) meets the residual row.
 - Stretch residual after trim (0.4 mV): missed by one ff_hot seed at 0.52 mV.
-- CI time: 92 minutes and about 606 run-minutes against 30 minutes and 200 CPU-minutes.
+- CI time: 89 minutes in the run that made these figures, and about 606 run-minutes in the CI run before it, of the same benches, against 30 minutes and 200 CPU-minutes.
 - At two crossings outside the signoff corners, ff_cold (ff, -55 C, 1.26 V, 3.6 V) and ff_hot_low (ff, 125 C, 1.14 V, 3.0 V), both with wcs passives, the enable delay exceeds 65 ns, and at ff_hot_low ten decisions no longer fit in 1 us. The README lists the crossings.
 
 ## Logic and flow

@@ -77,3 +77,15 @@ Second cut: the delay run first bisects the decision point at code 64 with ten r
 Third cut: the same with the bisection at the code the transistors found, behind the top-plate switch and the 6.3 pF load as in the search, and the model's search for the agreement run without noise, because ngspice's transient has none (the spectrum keeps the noise). ff_hot seed 2 still missed by 0.45 mV. A rerun of its search with the rails saved showed three unanimous cmp_n votes at code 56, where the bisection at code 55 put the decision point of code 56 at -0.045 mV. The shift is not the same at every code: at a carry the steering changes which devices load lata and latb.
 
 Fourth cut, kept: the bisection runs at the found code and at the next code up, the two codes that settle the search's last bit, and the model takes each one's own decision point there and the found code's shift elsewhere. Either rail may win below 0.5 mV of overdrive in the delay run, because the previous decision can still tip the comparator there. The 15 runs (`signoff sim signoff/pipsar.toml model --corner tt,ss_cold,ff_hot`) then agreed exactly in 14, and ff_hot seed 2 still missed by 0.455 mV: the bisection at code 56 itself gives -0.045 mV, so the static decision point keeps code 56, while the search drops it with three unanimous votes that follow three cmp_p votes at code 48 (about 3.9 mV of overdrive). The comparator therefore carries a memory of its previous decision of at least 0.045 mV at ff_hot, where the gain to the third stage is 26. The model has no memory term, and the row stays open in signoff/pending with this figure. A memory term would need its own bisection after primed decisions of each sign.
+
+Fifth attempt, a hand study of ff_hot seed 2 with no change kept. The run folder came from `signoff sim signoff/pipsar.toml model --corner ff_hot --samples 2 -j 2` on the commit that adds the model bench to sign-off; its search, delay and trip decks were edited and rerun by hand with stock ngspice 45 on one thread. All figures are decision points at code 56 in mV, where a positive one drops the code:
+
+- The bench as it is (20 ns with go low, 130 ns high, from an operating point): -0.045.
+- go low for 3.4 ns, the time the engine leaves it low in the search (its rails clear 3.2 ns after go falls): -0.020 with go high for 146.6 ns, -0.035 with 95 ns.
+- Each bisection decision right after a decision at +4 mV or at -4 mV (3.4 ns low, 95 ns high): -0.035 and -0.0275. The memory of the previous decision is therefore under 0.01 mV, and the fourth cut's reading of it was wrong.
+- The bisection started 2.27 us after a 50 ns supply ramp, where the search reaches code 56: -0.010; started 12 us after it: -0.030. The bias still settling after power-up moves the point by about 0.02 mV.
+- go made by a kit NOR gate from the two rails, so that it falls right after each decision and rises once the rails clear, as the engine makes it, 2.27 us after a supply ramp, with the held offset stepped by each rail pulse: -0.06.
+- The trim ports driven through kit buffers and lsup from 1.26 V sources, as the engine drives them, in place of ideal 3.6 V sources (3.4 ns low, 95 ns high, from an operating point): -0.105.
+- The search itself with a differential input offset: at -0.1, -0.05 and +0.05 mV it votes cmp_n three times at code 56 and ends at code 55, as at zero; at +0.1 mV it votes cmp_n, cmp_p, cmp_n and still ends at 55. Inside the search the decision point of code 56 therefore lies near +0.1 mV.
+
+The search's own context puts the decision point about 0.1 mV above any of the static bisections, and of the effects tried, the short reset, the previous decision and the time since power-up move it towards the search by about a third of the gap, and the engine's way of driving go and the trim ports moves it away: with the short reset and the power-up timing together, the bisection still gives -0.010 against +0.05 to +0.1 in the search. Driving go and the trim ports as the engine does moves the bisection the other way, to -0.06 and -0.105. The decision point thus moves by up to about 0.1 mV with how the comparator is driven, in directions that do not add up to the search's; the code changing 3.4 ns before the first vote at it was not isolated. The row stays open with 0.455 mV. A model that fits the search by rerunning it with offsets would only copy the transistor result, so it was not built.
