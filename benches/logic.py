@@ -8,9 +8,11 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+import build  # noqa: E402
 
 NOMINAL = "tests/cases/model_params_nominal.txt"
-MODEL_SOURCES = ["model/verilator.vlt", "model/cells.sv", "rtl/sar_engine.sv", "model/pipsar_model.sv", "tests/logic/tb_logic.sv"]
+MODEL_SOURCES = build.MODEL_SOURCES + ["tests/logic/tb_logic.sv"]
 RESET_SOURCES = ["tests/logic/tb_reset.sv", "rtl/sar_engine.sv"]
 CELL_MODELS = ["sg13g2_stdcell.v", "sg13g2_udp.v"]
 RESET_MODES = ["powered down by rst_n", "waiting for ok", "calibrating", "converting", "powered down by en", "waiting for ok again"]

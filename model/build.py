@@ -8,8 +8,9 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-SOURCES = ["model/verilator.vlt", "model/cells.sv", "rtl/sar_engine.sv", "model/pipsar_model.sv",
-           "model/sndr_top.sv"]
+# The model with the engine, and the SNDR top that drives it
+MODEL_SOURCES = ["model/verilator.vlt", "model/cells.sv", "rtl/sar_engine.sv", "model/pipsar_model.sv"]
+SOURCES = MODEL_SOURCES + ["model/sndr_top.sv"]
 TOP = "sndr_top"
 
 

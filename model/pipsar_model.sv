@@ -77,33 +77,35 @@ module pipsar_model (
     return character >= "0" && character <= "9";
   endfunction
 
-  function automatic bit is_number(input string text);
-    int position = 0;
-    int digits = 0;
-    int exponent_digits = 0;
-    if (position < text.len() && (text.getc(position) == "+" || text.getc(position) == "-"))
-      position++;
+  // Move position past a run of digits and return how many there were
+  function automatic int skip_digits(input string text, inout int position);
+    int count = 0;
     while (position < text.len() && is_digit(text.getc(position))) begin
       position++;
-      digits++;
+      count++;
     end
+    return count;
+  endfunction
+
+  // Move position past a sign, if there is one
+  function automatic void skip_sign(input string text, inout int position);
+    if (position < text.len() && (text.getc(position) == "+" || text.getc(position) == "-")) position++;
+  endfunction
+
+  function automatic bit is_number(input string text);
+    int position = 0;
+    int digits;
+    skip_sign(text, position);
+    digits = skip_digits(text, position);
     if (position < text.len() && text.getc(position) == ".") begin
       position++;
-      while (position < text.len() && is_digit(text.getc(position))) begin
-        position++;
-        digits++;
-      end
+      digits += skip_digits(text, position);
     end
     if (digits == 0) return 1'b0;
     if (position < text.len() && (text.getc(position) == "e" || text.getc(position) == "E")) begin
       position++;
-      if (position < text.len() && (text.getc(position) == "+" || text.getc(position) == "-"))
-        position++;
-      while (position < text.len() && is_digit(text.getc(position))) begin
-        position++;
-        exponent_digits++;
-      end
-      if (exponent_digits == 0) return 1'b0;
+      skip_sign(text, position);
+      if (skip_digits(text, position) == 0) return 1'b0;
     end
     return position == text.len();
   endfunction

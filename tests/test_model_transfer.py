@@ -178,6 +178,9 @@ def test_seed(executable, tmp_path):
     lambda text: re.sub(r"^seed .*\n", "", text, flags=re.M),
     lambda text: text.replace("noise_mv 0.2", "noise_mv 0.2 0.3"),
     lambda text: text.replace("noise_mv 0.2", "noise_mv 0,2"),
+    lambda text: text.replace("noise_mv 0.2", "noise_mv 0.2e"),
+    lambda text: text.replace("noise_mv 0.2", "noise_mv -."),
+    lambda text: text.replace("noise_mv 0.2", "noise_mv 0.2.1"),
     lambda text: text.replace("noise_mv 0.2", "noise 0.2"),
     lambda text: text.replace("trip_mv -26.88 ", "trip_mv "),
     lambda text: text.replace("delay_ns 60 ", "delay_ns "),
@@ -194,6 +197,13 @@ def test_bad_parameters_fail(executable, tmp_path, edit):
     fatal = [line for line in str(failure.value).splitlines() if "Fatal" in line]
     print(fatal)
     assert fatal
+
+
+def test_signed_exponents_are_numbers(executable, tmp_path):
+    path = tmp_path / "exponent.txt"
+    path.write_text(NOMINAL.read_text().replace("noise_mv 0.2", "noise_mv +2.0E-1"))
+    assert "noise_mv +2.0E-1" in path.read_text()
+    build.run(executable, path, tmp_path / "codes.txt", points=4, cycles=1)
 
 
 def test_missing_parameter_file_fails(executable, tmp_path):
