@@ -98,9 +98,10 @@ crossings: crossings-blocks crossings-trim
 crossings-blocks: all
 	signoff sim $(CROSSINGS_CONFIG) comp trimdac bias bias_loop --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out $(BUILD)/signoff/crossings-blocks
 
-# signoff sim takes no fewer than two samples, so the trim run has two seeds.
+# The trim seeds come from the model bench's search on the transistor core.
+# signoff sim takes no fewer than two samples, so it runs two seeds.
 crossings-trim: all
-	signoff sim $(CROSSINGS_CONFIG) trim --corner $(CROSSINGS) --samples 2 -j $(JOBS) --out $(BUILD)/signoff/crossings-trim
+	signoff sim $(CROSSINGS_CONFIG) model --corner $(CROSSINGS) --samples 2 -j $(JOBS) --out $(BUILD)/signoff/crossings-trim
 
 mismatch-30: mismatch-30-trimdac mismatch-30-trim
 	python3 benches/mismatch_summary.py $(BUILD)/signoff/mismatch-30-trimdac/spec/values.csv $(BUILD)/signoff/mismatch-30-trim/spec/values.csv
@@ -109,6 +110,7 @@ mismatch-30-trimdac: all
 	signoff sim signoff/pipsar.toml trimdac --corner tt --samples 30 -j $(JOBS) --out $(BUILD)/signoff/mismatch-30-trimdac
 	python3 benches/mismatch_summary.py --require trim_step_mismatch -- $(BUILD)/signoff/mismatch-30-trimdac/spec/values.csv
 
+# The rows offset_before_trim and trim_residual read the model bench.
 mismatch-30-trim: all
-	signoff sim signoff/pipsar.toml trim --corner tt --samples 30 -j $(JOBS) --out $(BUILD)/signoff/mismatch-30-trim
+	signoff sim signoff/pipsar.toml model --corner tt --samples 30 -j $(JOBS) --out $(BUILD)/signoff/mismatch-30-trim
 	python3 benches/mismatch_summary.py --require offset_before_trim trim_residual -- $(BUILD)/signoff/mismatch-30-trim/spec/values.csv

@@ -1,5 +1,6 @@
 """Block runs and the real-number model"""
 
+import importlib.util
 import math
 import os
 import pathlib
@@ -10,6 +11,7 @@ import sys
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+DECKS = ROOT / "benches" / "model"
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 BOLTZMANN = 1.380649e-23
 
@@ -30,21 +32,33 @@ FIRST_CYCLE_NS = 300.0
 GO_LOW_NS = 20.0
 STROBE_NS = 2.0
 
-# The search ends within 3.5 us at every corner with a 2 MHz clk
-SEARCH_STOP_US = 4.0
-
-# Top-plate switches and cdac load on the comparator inputs, as in the trim bench
-INPUT_LOAD = """xswp vinp vdda {source_p} 0 sg13_hv_nmos w=10u l=0.45u ng=3
-xswn vinn vdda {source_n} 0 sg13_hv_nmos w=10u l=0.45u ng=3
-xcdp vinp 0 cap_cmim w=65u l=65u
-xcdn vinn 0 cap_cmim w=65u l=65u"""
-
 # Tolerance on the noise of the kit's poly resistor against 4kTR
 RESISTOR_NOISE_TOLERANCE = 0.2
+
+PLACEHOLDER = re.compile(r"@(\w+)@")
+
+# Signs of a failed ngspice run, an engine that Icarus could not open among them
+NGSPICE_FAILED = re.compile(r"^Error|simulation\(s\) aborted|Simulation interrupted|Unable to open input file"
+                            r"|mismatched XSPICE/co-simulator", re.M)
+
+# Load by path because the standard library has a module named trace too
+_spec = importlib.util.spec_from_file_location("pipsar_trace", ROOT / "benches" / "trace.py")
+trace = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(trace)
 
 
 class ModelError(Exception):
     pass
+
+
+def fill_deck(name, **values):
+    """The deck benches/model/NAME.sp with every @placeholder@ filled in."""
+    path = DECKS / f"{name}.sp"
+    text = path.read_text()
+    wanted = set(PLACEHOLDER.findall(text))
+    if wanted != set(values):
+        raise ModelError(f"{path} asks for {', '.join(sorted(wanted))}, not {', '.join(sorted(values))}")
+    return PLACEHOLDER.sub(lambda match: str(values[match.group(1)]), text)
 
 
 # Trim code as core port levels, code 64 unless told
@@ -55,26 +69,9 @@ def trim_ports(code):
     return f"{high} {complement}"
 
 
-CAPS_DECK = """* cdac unit capacitances
-.include {header}
-.include {netlist}
-
-* Leave the cdac unconnected and step once from zero, which sets up every
-* capacitor with its mismatch draw without an operating point.
-xcdac vinp vinn vref topp topn sample cal d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 vdda 0 cdac
-
-.control
-set num_threads=1
-tran 1f 2f uic
-{prints}
-.endc
-.end
-"""
-
-
 def caps_deck(header, netlist, units):
     prints = "\n".join(f"print @c.xcdac.{name}.c1[capacitance]" for name in units)
-    return CAPS_DECK.format(header=header, netlist=netlist, prints=prints)
+    return fill_deck("caps", header=header, netlist=netlist, prints=prints)
 
 
 def array_units(netlist):
@@ -133,7 +130,7 @@ def trip_deck(header, netlist):
         if old not in text:
             raise ModelError(f"the trimdac deck has changed: '{old.strip()}' not found")
         text = text.replace(old, new, 1)
-    return f"* trip point at every trim code\n.include {header}\n.include {netlist}\n{text}\n"
+    return fill_deck("trip", header=header, netlist=netlist, trimdac_walk=text)
 
 
 def read_trips(log):
@@ -152,61 +149,6 @@ def read_trips(log):
     if float(missed[0]) != 0:
         raise ModelError(f"{missed[0]} codes had their trip point outside the sweep window")
     return [trips[code] for code in range(128)]
-
-
-DELAY_DECK = """* comparator decision point and delay against overdrive
-.include {header}
-.include {netlist}
-.include {stdcells}
-
-* core first, so it takes the same mismatch draws as in the other runs
-xcore vinp vinn outp outn en pd ok tr0 tr1 tr2 tr3 tr4 tr5 tr6 tr0b tr1b tr2b tr3b tr4b tr5b tr6b vdda 0 core
-vsup vdda 0 {{vdda}}
-vlog vdd 0 {{vdd}}
-
-* trim code: the upper code of the pair, then the lower one
-{trim}
-
-* go and pd from the 1.2 V rail through a kit buffer and lsup, as from the engine
-vgo go 0 pwl({go})
-vpd pd0 0 0
-xbgo go_b go vdd 0 sg13g2_buf_2
-xbpd pd_b pd0 vdd 0 sg13g2_buf_2
-xugo go_b en enb vdd vdda 0 lsup
-xupd pd_b pd pdb vdd vdda 0 lsup
-
-* Bisect the decision point: near the end of each cycle the strobe moves the
-* held offset x against the decision by the strobe's height, which halves
-* from cycle to cycle. x then holds the decision point less the DC trip point.
-* It is done at both codes of the pair, the upper one first.
-vstrobe strobe 0 pwl({strobe})
-bbisect 0 x i = v(strobe) * (v(cmp_n) - v(cmp_p)) / {{vdd}} * 1p / {strobe_ns}n
-cx x 0 1p
-rx x 0 1e15
-
-* input about the decision point, through the top-plate switches and loaded
-* by the cdac, as in the search
-vstep step 0 pwl({step})
-vtrip trip 0 pwl({trip})
-bp inp 0 v = 0.4 + (v(trip) + v(x) + v(step)) / 2
-bn inn 0 v = 0.4 - (v(trip) + v(x) + v(step)) / 2
-{load}
-
-* output shifters and their loads
-xdp outp cmp_p vdd 0 lsdown
-xdn outn cmp_n vdd 0 lsdown
-xdk ok okl vdd 0 lsdown
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save v(go) v(cmp_p) v(cmp_n) v(x)
-tran 0.1n {stop}n 0 0.25n
-wrdata delay_trace.txt v(go) v(cmp_p) v(cmp_n) v(x)
-.endc
-.end
-"""
 
 
 def delay_cycles():
@@ -318,59 +260,6 @@ def crossing_time(time, value, level):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-NOISE_DECK = """* comparator input-referred noise
-.include {header}
-.include {netlist}
-
-* core first, so it takes the same mismatch draws as in the other runs
-xcore vinp vinn outp outn en pd ok {trim} vdda 0 core
-vsup vdda 0 {{vdda}}
-vlog vdd 0 {{vdd}}
-vhigh high 0 {{vdda}}
-vlow low 0 0
-ven en 0 {{vdda}}
-vpd pd 0 0
-
-* input held at the trip point, so the third stage sits at balance
-vinp vinp 0 dc {{0.4 + {trip} / 2}} ac 1
-vinn vinn 0 dc {{0.4 - {trip} / 2}} ac 0
-
-* poly resistor beside it, fed through 1 Mohm, to show that it makes noise
-vfeed feed 0 dc 1 ac 1
-rfeed feed rn 1meg
-xrn rn 0 0 rppd w=0.5u l=10u
-
-xdp outp outp1 vdd 0 lsdown
-xdn outn outn1 vdd 0 lsdown
-xdo ok ok1 vdd 0 lsdown
-
-.control
-set num_threads=1
-op
-print v(rn) v({thp}) v({thn})
-noise v({thp}, {thn}) vinp dec 20 10 100g
-setplot noise1
-print onoise_spectrum[0] inoise_spectrum[0]
-setplot noise2
-print onoise_total
-noise v(rn) vfeed dec 10 1k 100k
-setplot noise3
-print onoise_spectrum[0]
-
-* input capacitance of each side at balance
-ac lin 1 1meg 1meg
-let input_p = abs(imag(i(vinp))) / (2 * pi * 1meg)
-print input_p
-alter vinp ac = 0
-alter vinn ac = 1
-ac lin 1 1meg 1meg
-let input_n = abs(imag(i(vinn))) / (2 * pi * 1meg)
-print input_n
-.endc
-.end
-"""
-
-
 def read_noise(log, temp_c):
     """Input-referred rms noise in mV, the gain, the poly resistor's noise against 4kTR, and the input capacitances in fF."""
     def values(name, count=1):
@@ -399,98 +288,51 @@ def read_noise(log, temp_c):
     return noise_mv, gain, ratio, resistance, inputs
 
 
-SEARCH_DECK = """* engine's trim search on the transistor core
-.include {header}
-.include {netlist}
-.include {stdcells}
-.include {engine}
-
-* core first, so it takes the same mismatch draws as in the other runs
-xcore vinp vinn outp outn go_h pd_h ok_h t0_h t1_h t2_h t3_h t4_h t5_h t6_h
-+ t0_hb t1_hb t2_hb t3_hb t4_hb t5_hb t6_hb vdda 0 core
-
-* supplies, ramped from zero
-vvdd vdd 0 pwl(0 0 50n {{vdd}})
-vvdda vdda 0 pwl(0 0 50n {{vdda}})
-
-* reset, enable and clk
-* clk runs at 2 MHz, as in the trim bench, to shorten the wait for two edges
-* after ok. The search itself is timed by valid.
-vrst rst_n 0 pwl(0 0 0.05u 0 0.051u {{vdd}})
-ven en 0 pwl(0 0 0.1u 0 0.101u {{vdd}})
-vclk clk 0 pulse(0 {{vdd}} 0.5u 1n 1n 0.25u 0.5u)
-
-* both inputs at vcm through the top-plate switches, loaded by the cdac
-vcm cm 0 0.4
-{load}
-
-* logic buffers and level shifters into the core
-xbpd pd_b pd vdd 0 sg13g2_buf_2
-xbgo go_b go vdd 0 sg13g2_buf_2
-xbt0 t0_b t0 vdd 0 sg13g2_buf_2
-xbt1 t1_b t1 vdd 0 sg13g2_buf_2
-xbt2 t2_b t2 vdd 0 sg13g2_buf_2
-xbt3 t3_b t3 vdd 0 sg13g2_buf_2
-xbt4 t4_b t4 vdd 0 sg13g2_buf_2
-xbt5 t5_b t5 vdd 0 sg13g2_buf_2
-xbt6 t6_b t6 vdd 0 sg13g2_buf_2
-xupd pd_b pd_h pd_hb vdd vdda 0 lsup
-xugo go_b go_h go_hb vdd vdda 0 lsup
-xut0 t0_b t0_h t0_hb vdd vdda 0 lsup
-xut1 t1_b t1_h t1_hb vdd vdda 0 lsup
-xut2 t2_b t2_h t2_hb vdd vdda 0 lsup
-xut3 t3_b t3_h t3_hb vdd vdda 0 lsup
-xut4 t4_b t4_h t4_hb vdd vdda 0 lsup
-xut5 t5_b t5_h t5_hb vdd vdda 0 lsup
-xut6 t6_b t6_h t6_hb vdd vdda 0 lsup
-xdp outp cmp_p vdd 0 lsdown
-xdn outn cmp_n vdd 0 lsdown
-xdk ok_h ok vdd 0 lsdown
-
-xeng clk en rst_n ok cmp_p cmp_n pd go sample cal d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 t0 t1 t2 t3 t4 t5 t6
-+ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 ready cal_done vdd 0 engine
-
-* Start from the supply ramp with no operating point and hold the step to
-* 0.5 ns, as the trim bench does, because longer steps stop at decisions.
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save v(cal_done) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6)
-stop when v(cal_done) > {half}
-tran 0.5n {stop}u 0 0.5n uic
-wrdata search_trace.txt v(cal_done) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6)
-.endc
-.end
-"""
-
-
 def read_search(path, vdd):
-    """Trim code at the end of the search, and the time it ended in us."""
-    data = np.loadtxt(path, skiprows=1)
-    if data.ndim != 2 or data.shape[1] < 9:
-        raise ModelError(f"{path} is not a trace of cal_done and the trim bits")
-    done = np.nonzero(data[:, 1] > vdd / 2)[0]
-    if not len(done):
-        raise ModelError("the search did not end within the run")
-    row = data[done[0]]
-    levels = row[2:9]
+    """Trim code at the end of the search, the time it ended in us, the votes
+    taken from en rising to cal_done rising, and how many had both rails high."""
+    half = vdd / 2
+    try:
+        data = trace.Trace(path)
+        done = np.nonzero(data["cal_done"] > half)[0]
+        if not len(done):
+            raise ModelError("the search did not end within the run")
+        end = data.time[done[0]]
+        levels = np.array([data[f"t{bit}"][done[0]] for bit in range(7)])
+        enables = data.edges("en", half)
+        if not len(enables) or enables[0] >= end:
+            raise ModelError("en does not rise before cal_done")
+        votes, two_rail = data.search_votes(enables[0], end, half)
+    except trace.TraceError as error:
+        raise ModelError(str(error)) from None
+
+    # Read the code and check the votes
     if np.any((levels > 0.2 * vdd) & (levels < 0.8 * vdd)):
         raise ModelError(f"a trim bit sits between the rails when cal_done rises ({levels})")
-    code = sum(1 << bit for bit, level in enumerate(levels) if level > vdd / 2)
-    return code, row[0] * 1e6
+    if not votes:
+        raise ModelError("the comparator gave no vote between en rising and cal_done rising")
+    code = sum(1 << bit for bit, level in enumerate(levels) if level > half)
+    return code, end * 1e6, votes, two_rail
 
 
 def run_ngspice(folder, name, text):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     print(f"model: running {name}", flush=True)
+    before = os.times()
     run = subprocess.run(["ngspice", "-b", deck.name], capture_output=True, text=True, cwd=folder)
+    print(f"model: {name} took {child_cpu(before):.1f} s of CPU", flush=True)
     log = run.stdout + run.stderr
     (folder / f"{name}.log").write_text(log)
-    if run.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted|Simulation interrupted", log, re.M):
+    if run.returncode != 0 or NGSPICE_FAILED.search(log):
         raise ModelError(f"ngspice failed in {name} (exit {run.returncode}), see {folder / (name + '.log')}")
     return log
+
+
+def child_cpu(before):
+    """CPU seconds of the child processes that ended since before."""
+    now = os.times()
+    return now.children_user + now.children_system - before.children_user - before.children_system
 
 
 def engine_include(folder):
@@ -505,8 +347,10 @@ def engine_include(folder):
     text = (ROOT / "benches" / "engine.inc").read_text()
     if "$ROOT/build/engine/sar_engine.vvp" not in text:
         raise ModelError("benches/engine.inc no longer names the engine build")
+    # Name the build relative to the run folder, because ngspice lowers the case
+    # of sim_args, so Icarus cannot open a path that holds capitals.
     include = folder / "engine.inc"
-    include.write_text(text.replace("$ROOT/build/engine/sar_engine.vvp", str(build)))
+    include.write_text(text.replace("$ROOT/build/engine/sar_engine.vvp", build.name))
     return include
 
 
@@ -537,20 +381,19 @@ def agreement(trips, model_code, transistor_code):
 
 
 def noise_deck(header, netlist, trip_v, code):
-    return NOISE_DECK.format(header=header, netlist=netlist, trim=trim_ports(code), trip=f"{trip_v:.6g}",
-                             thp=inner_net(netlist, "xcmp.thp"), thn=inner_net(netlist, "xcmp.thn"))
+    return fill_deck("noise", header=header, netlist=netlist, trim=trim_ports(code), trip=f"{trip_v:.6g}",
+                     thp=inner_net(netlist, "xcmp.thp"), thn=inner_net(netlist, "xcmp.thn"))
 
 
 def delay_deck(header, netlist, trips_v, codes, vdd, vdda):
     go, strobe, step, trip, ports, stop = delay_stimulus(vdd, vdda, codes, trips_v)
-    return DELAY_DECK.format(header=header, netlist=netlist, stdcells=os.path.expandvars(STDCELLS), trim=ports,
-                             go=go, strobe=strobe, strobe_ns=f"{STROBE_NS:g}", step=step, trip=trip, stop=f"{stop:g}",
-                             load=INPUT_LOAD.format(source_p="inp", source_n="inn"))
+    return fill_deck("delay", header=header, netlist=netlist, stdcells=os.path.expandvars(STDCELLS), trim=ports,
+                     go=go, strobe=strobe, strobe_ns=f"{STROBE_NS:g}", step=step, trip=trip, stop=f"{stop:g}")
 
 
 def search_deck(header, netlist, engine, vdd):
-    return SEARCH_DECK.format(header=header, netlist=netlist, stdcells=os.path.expandvars(STDCELLS), engine=engine,
-                              stop=SEARCH_STOP_US, half=f"{vdd / 2:g}", load=INPUT_LOAD.format(source_p="cm", source_n="cm"))
+    return fill_deck("search", header=header, netlist=netlist, stdcells=os.path.expandvars(STDCELLS), engine=engine,
+                     half=f"{vdd / 2:g}")
 
 
 def load_model_tools():
@@ -596,8 +439,9 @@ def main():
 
         # Search the trim code on the transistors
         run_ngspice(folder, "search", search_deck(header, netlist, engine_include(folder), vdd))
-        transistor_code, search_us = read_search(folder / "search_trace.txt", vdd)
+        transistor_code, search_us, votes, two_rail = read_search(folder / "search_trace.txt", vdd)
         print(f"model: the transistor search ends at {search_us:.3f} us with code {transistor_code}")
+        print(f"model: {votes} search votes, {two_rail} with both rails high")
 
         # Bisect the decision points of the found code and the next one up
         # The search ends at the highest code that decides below zero, so these
@@ -619,6 +463,7 @@ def main():
         # Run the model's own search without noise, as the transistors run
         # ngspice's transient has no device noise, so the model's search is
         # compared with theirs on equal terms. The spectrum keeps the noise.
+        before = os.times()
         executable = build.build(folder / "model_build", root=ROOT, jobs=1)
         quiet = folder / "model_params_quiet.txt"
         write_params(quiet, decisions, 0.0, delays, clear_ns, groups, tops, seed)
@@ -631,6 +476,7 @@ def main():
         write_params(params, decisions, noise_mv, delays, clear_ns, groups, tops, seed)
         record = spectrum.read_codes(build.run(executable, params, folder / "model_codes.txt", log=folder / "model_run.log"))
         sndr = spectrum.sndr_db(record.codes, record.cycles)
+        print(f"model: the model's build and its two runs took {child_cpu(before):.1f} s of CPU", flush=True)
     except (ModelError, build.BuildError, spectrum.CodesError, OSError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -647,6 +493,7 @@ def main():
     print(f"model_code = {model_code}")
     print(f"model_code_noisy = {record.trim}")
     print(f"transistor_code = {transistor_code}")
+    print(f"two_rail_votes = {two_rail}")
     print(f"noise_mv = {noise_mv:.4f}")
     print(f"offset_mv = {decisions[64]:.4f}")
     print(f"latch_shift_mv = {shift_mv:.4f}")

@@ -77,6 +77,24 @@ class Trace:
         """The number on the bits prefix0 (LSB) to prefix{width-1} at a time."""
         return sum(1 << bit for bit in range(width) if self.at(f"{prefix}{bit}", when) > threshold)
 
+    def search_votes(self, start, end, threshold):
+        """Comparator votes that begin between two times, and how many of them had both rails high.
+
+        A vote begins where either of cmp_p and cmp_n rises above the threshold
+        and lasts until both are below it again.
+        """
+        positive, negative = self["cmp_p"], self["cmp_n"]
+        both = np.minimum(positive, negative) > threshold
+        valid = np.maximum(positive, negative) > threshold
+        starts = np.nonzero(valid[1:] & ~valid[:-1])[0] + 1
+        votes = [index for index in starts if start < self.time[index] < end]
+        two_rail = 0
+        for index in votes:
+            falls = np.nonzero(~valid[index:])[0]
+            stop = index + falls[0] if len(falls) else len(valid)
+            two_rail += bool(both[index:stop].any())
+        return len(votes), two_rail
+
 
 def _plain(name):
     name = name.strip().lower()

@@ -1,13 +1,10 @@
-"""Comparator trip points of the trim bench"""
+"""Trim search under a slow vdda ramp"""
 
 import importlib.util
 import os
 import sys
 
-import numpy as np
-
-TRACE_FILE = "trim_trace.txt"
-RAMP_TRACE_FILE = "trim_ramp_trace.txt"
+TRACE_FILE = "trim_ramp_trace.txt"
 
 # Load by path because the standard library has a module named trace too
 _spec = importlib.util.spec_from_file_location("pipsar_trace", os.path.join(os.path.dirname(os.path.abspath(__file__)), "trace.py"))
@@ -29,7 +26,7 @@ def trip(decisions, rising):
     return (decisions[last_old][0] + first_new[0]) / 2, flips
 
 
-def measure(path, vdd, ramp=False):
+def measure(path, vdd):
     data = trace.Trace(path)
     threshold = vdd / 2
     print(f"trim_post: reading {path} at vdd {vdd:g} V")
@@ -45,36 +42,26 @@ def measure(path, vdd, ramp=False):
     print(f"trim_post: cal_done at {ends[0] * 1e6:.4f} us, trim code {code}")
 
     # Count search votes with both rails high
-    both = np.minimum(data["cmp_p"], data["cmp_n"]) > threshold
-    valid = np.maximum(data["cmp_p"], data["cmp_n"]) > threshold
-    starts = np.nonzero(valid[1:] & ~valid[:-1])[0] + 1
-    votes = [start for start in starts if enables[0] < data.time[start] < ends[0]]
-    two_rail = 0
-    for start in votes:
-        falls = np.nonzero(~valid[start:])[0]
-        stop = start + falls[0] if len(falls) else len(valid)
-        two_rail += bool(both[start:stop].any())
-    print(f"trim_post: {len(votes)} search votes, {two_rail} with both rails high")
+    votes, two_rail = data.search_votes(enables[0], ends[0], threshold)
+    print(f"trim_post: {votes} search votes, {two_rail} with both rails high")
     frees = data.edges("free", 0.5)
     if not len(frees) or frees[0] < ends[0]:
         raise trace.TraceError("the strobe train took over before calibration ended")
 
-    # Time the search against ok in the slow vdda ramp
-    if ramp:
-        oks = data.edges("ok", threshold)
-        starts = data.edges("cal", threshold)
-        if not len(oks):
-            raise trace.TraceError("ok never rises")
-        if not len(starts):
-            raise trace.TraceError("cal never rises")
-        wait = starts[0] - oks[0]
-        supply = data.at("vdda", starts[0])
-        print(f"trim_post: ok rises at {oks[0] * 1e6:.4f} us, cal at {starts[0] * 1e6:.4f} us with vdda at {supply:.3f} V")
+    # Time the search against ok
+    oks = data.edges("ok", threshold)
+    starts = data.edges("cal", threshold)
+    if not len(oks):
+        raise trace.TraceError("ok never rises")
+    if not len(starts):
+        raise trace.TraceError("cal never rises")
+    wait = starts[0] - oks[0]
+    supply = data.at("vdda", starts[0])
+    print(f"trim_post: ok rises at {oks[0] * 1e6:.4f} us, cal at {starts[0] * 1e6:.4f} us with vdda at {supply:.3f} V")
 
-    # Sort each decision by ramp phase
+    # Sort each decision by ramp direction
     valid = data["cmp_p"] + data["cmp_n"]
-    slope = data["ramp"]
-    phases = {"up": [], "down": [], "before": []}
+    phases = {"up": [], "down": []}
     for when in data.edges_of(valid, threshold):
         if when <= frees[0] or when + 2e-9 > data.time[-1]:
             continue
@@ -82,11 +69,7 @@ def measure(path, vdd, ramp=False):
         step = data.at("ramp", min(when + 10e-9, data.time[-1])) - data.at("ramp", max(when - 10e-9, data.time[0]))
         if step == 0:
             continue
-        forced = not ramp and data.at("force", when) > 0.5
-        phase = "before" if forced else ("up" if step > 0 else "down")
-        if forced and step < 0:
-            continue
-        phases[phase].append((data.at("vinp", when) - data.at("vinn", when), kept))
+        phases["up" if step > 0 else "down"].append((data.at("vinp", when) - data.at("vinn", when), kept))
     for phase, decisions in phases.items():
         print(f"trim_post: {len(decisions)} decisions on the {phase} ramp")
 
@@ -94,29 +77,22 @@ def measure(path, vdd, ramp=False):
     down, flips_down = trip(phases["down"], rising=False)
     print(f"trim_post: trip rising {up * 1e3:+.4f} mV ({flips_up} flips), falling {down * 1e3:+.4f} mV ({flips_down} flips)")
     residual, hysteresis = abs(up + down) / 2 * 1e3, (up - down) * 1e3
-    if ramp:
-        return code, residual, hysteresis, two_rail, wait * 1e6, supply
-    before, flips_before = trip(phases["before"], rising=True)
-    print(f"trim_post: trip at code 64 {before * 1e3:+.4f} mV ({flips_before} flips)")
-    return code, before * 1e3, residual, hysteresis, two_rail
+    return code, residual, hysteresis, two_rail, wait * 1e6, supply
 
 
 def figures(path, vdd):
-    code, offset, residual, hysteresis, two_rail = measure(path, vdd)
-    return [("trim_code", code), ("offset_mv", f"{offset:.4f}"), ("residual_mv", f"{residual:.4f}"),
-            ("hysteresis_mv", f"{hysteresis:.4f}"), ("two_rail_votes", two_rail)]
-
-
-def ramp_figures(path, vdd):
-    code, residual, hysteresis, two_rail, wait, supply = measure(path, vdd, ramp=True)
+    code, residual, hysteresis, two_rail, wait, supply = measure(path, vdd)
     return [("trim_code", code), ("residual_mv", f"{residual:.4f}"), ("hysteresis_mv", f"{hysteresis:.4f}"),
             ("two_rail_votes", two_rail), ("cal_wait_us", f"{wait:.4f}"), ("cal_vdda_v", f"{supply:.4f}")]
 
 
 def main(arguments):
-    if arguments[:1] == ["--ramp"]:
-        return trace.run_post("trim_post", RAMP_TRACE_FILE, ramp_figures, arguments[1:])
-    return trace.run_post("trim_post", TRACE_FILE, figures, arguments)
+    # Require --ramp, the flag that the trim_ramp bench passes
+    if arguments[:1] != ["--ramp"]:
+        print("trim_post: usage: trim_post.py --ramp [TRACE]", file=sys.stderr)
+        return 2
+    return trace.run_post("trim_post", TRACE_FILE, figures, arguments[1:])
+
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv[1:]))

@@ -36,7 +36,7 @@ def test_known_samples():
     assert table["step_sigma_mv_tt"] == pytest.approx(0.02)
 
 
-def test_nominal_and_stretch_rows_are_left_out():
+def test_nominal_stretch_and_other_model_rows_are_left_out():
     print("checking that only the sample rows of the three figures count")
     values = mismatch_summary.read_values(CASES / "mismatch_values.csv")
     assert set(values) == {("trim_step_mismatch", "tt"), ("offset_before_trim", "tt"), ("trim_residual", "tt")}

@@ -197,36 +197,173 @@ def test_noise_nan_fails():
 
 
 # Transistor search
-def search_trace(path, code, done_at=3.2e-6, middle_bit=None):
+def search_trace(path, code, done_at=3.2e-6, middle_bit=None, votes=21, both=(), extra=(), columns=None):
+    """en, cal_done, the rails and the trim bits of a search, a row every
+    nanosecond. The votes last 20 ns each, every 120 ns from 0.5 us on
+    alternate rails, or on both rails for those listed in both. Each time in
+    extra starts one more vote on both rails."""
     time = np.arange(0, 4e-6, 1e-9)
+    enable = np.where(time >= 0.1e-6, VDD, 0.0)
     done = np.where(time >= done_at, VDD, 0.0)
+    rails = [np.zeros_like(time), np.zeros_like(time)]
+    starts = [(0.5e-6 + index * 120e-9, index in both, index % 2) for index in range(votes)]
+    starts += [(start, True, 0) for start in extra]
+    for start, two, rail in starts:
+        window = (time >= start - 1e-12) & (time < start + 20e-9)
+        rails[rail][window] = VDD
+        if two:
+            rails[1 - rail][window] = VDD
     bits = []
     for bit in range(7):
         level = VDD if (code >> bit) & 1 else 0.0
         if bit == middle_bit:
             level = VDD / 2
         bits.append(np.full_like(time, level))
-    np.savetxt(path, np.column_stack([time, done] + bits), header="time cal_done t0 t1 t2 t3 t4 t5 t6", comments="")
+    table = {"time": time, "en": enable, "cal_done": done, "cmp_p": rails[0], "cmp_n": rails[1]}
+    table.update({f"t{bit}": bits[bit] for bit in range(7)})
+    names = columns or list(table)
+    np.savetxt(path, np.column_stack([table[name] for name in names]), header=" ".join(names), comments="")
 
 
 @pytest.mark.parametrize("code", [0, 1, 64, 66, 127])
 def test_search_known_code(tmp_path, code):
+    print(f"reading a search that ends at code {code}")
     search_trace(tmp_path / "trace.txt", code)
-    found, end = bench.read_search(tmp_path / "trace.txt", VDD)
+    found, end, votes, two_rail = bench.read_search(tmp_path / "trace.txt", VDD)
     assert found == code
     assert end == pytest.approx(3.2, abs=0.002)
+    assert (votes, two_rail) == (21, 0)
 
 
 def test_search_unfinished_fails(tmp_path):
+    print("reading a search that does not end")
     search_trace(tmp_path / "trace.txt", 66, done_at=5e-6)
     with pytest.raises(bench.ModelError, match="did not end"):
         bench.read_search(tmp_path / "trace.txt", VDD)
 
 
 def test_search_undecided_bit_fails(tmp_path):
+    print("reading a search that leaves a trim bit between the rails")
     search_trace(tmp_path / "trace.txt", 66, middle_bit=2)
     with pytest.raises(bench.ModelError, match="between the rails"):
         bench.read_search(tmp_path / "trace.txt", VDD)
+
+
+# Search votes with both rails high
+def test_votes_known_answer(tmp_path):
+    print("counting 21 votes, two of them on both rails")
+    search_trace(tmp_path / "trace.txt", 66, both=(3, 17))
+    assert bench.read_search(tmp_path / "trace.txt", VDD)[2:] == (21, 2)
+
+
+def test_votes_outside_the_search_do_not_count(tmp_path):
+    print("counting votes on both rails before en rises and after cal_done rises")
+    search_trace(tmp_path / "trace.txt", 66, both=(3, 17), extra=(0.03e-6, 3.4e-6))
+    assert bench.read_search(tmp_path / "trace.txt", VDD)[2:] == (21, 2)
+    assert bench.trace.Trace(tmp_path / "trace.txt").search_votes(0, 4e-6, VDD / 2) == (23, 4)
+
+
+def test_votes_none_fails(tmp_path):
+    print("reading a search without a vote")
+    search_trace(tmp_path / "trace.txt", 66, votes=0)
+    with pytest.raises(bench.ModelError, match="no vote"):
+        bench.read_search(tmp_path / "trace.txt", VDD)
+
+
+def test_votes_without_the_rails_fail(tmp_path):
+    print("reading a search trace that lacks the comparator rails")
+    columns = ["time", "en", "cal_done"] + [f"t{bit}" for bit in range(7)]
+    search_trace(tmp_path / "trace.txt", 66, columns=columns)
+    with pytest.raises(bench.ModelError, match="no signal cmp_p"):
+        bench.read_search(tmp_path / "trace.txt", VDD)
+
+
+def test_votes_garbled_trace_fails():
+    print("reading a garbled search trace")
+    with pytest.raises(bench.ModelError, match="not a finite number|could not convert"):
+        bench.read_search(CASES / "model_search_garbled.txt", VDD)
+
+
+def test_votes_missing_trace_fails(tmp_path):
+    print("reading a missing search trace")
+    with pytest.raises(bench.ModelError, match="no such file"):
+        bench.read_search(tmp_path / "none.txt", VDD)
+
+
+def test_votes_overlapping_rails_count_once(tmp_path):
+    print("counting a vote in which the second rail rises before the first falls")
+    search_trace(tmp_path / "trace.txt", 66, votes=3)
+    data = np.loadtxt(tmp_path / "trace.txt", skiprows=1)
+    late = (data[:, 0] >= 0.51e-6) & (data[:, 0] < 0.53e-6)
+    data[late, 4] = VDD
+    header = (tmp_path / "trace.txt").read_text().splitlines()[0]
+    np.savetxt(tmp_path / "trace.txt", data, header=header, comments="")
+    assert bench.read_search(tmp_path / "trace.txt", VDD)[2:] == (3, 1)
+
+
+# Engine and ngspice runs
+def test_engine_build_is_named_inside_the_run_folder(tmp_path):
+    print("building the engine into a run folder whose name holds capitals")
+    folder = tmp_path / "Run_Folder"
+    folder.mkdir()
+    text = bench.engine_include(folder).read_text()
+    assert 'sim_args=["sar_engine.vvp"]' in text
+    assert (folder / "sar_engine.vvp").is_file()
+
+
+def test_engine_that_cannot_open_fails_the_run():
+    print("reading the log of a search whose engine build could not be opened")
+    assert bench.NGSPICE_FAILED.search((CASES / "model_bench_engine_missing.log").read_text())
+
+
+def test_clean_search_log_passes():
+    print("reading the log of a clean search")
+    assert not bench.NGSPICE_FAILED.search((CASES / "model_bench_search.log").read_text())
+
+
+# Deck files
+def all_decks():
+    netlist = str(CDAC)
+    units = bench.array_units(CDAC)
+    pair = (66, 65)
+    return {
+        "trip": bench.trip_deck("header.spice", netlist),
+        "caps": bench.caps_deck("header.spice", netlist, units),
+        "noise": bench.noise_deck("header.spice", netlist, 0.3e-3, 64),
+        "delay": bench.delay_deck("header.spice", netlist, [0.7e-3, 0.3e-3], pair, VDD, 3.3),
+        "search": bench.search_deck("header.spice", netlist, "engine.inc", VDD),
+    }
+
+
+def test_decks_are_filled_in():
+    print("filling in the five decks of benches/model")
+    for name, text in all_decks().items():
+        assert (bench.DECKS / f"{name}.sp").is_file()
+        assert text.startswith("* "), name
+        assert not bench.PLACEHOLDER.search(text), name
+        assert ".include header.spice" in text, name
+        assert "set num_threads=1" in text, name
+
+
+def test_search_deck_writes_the_rails():
+    print("checking the search deck's trace")
+    text = all_decks()["search"]
+    written = next(line for line in text.splitlines() if line.startswith("wrdata"))
+    for signal in ("en", "cal_done", "cmp_p", "cmp_n", "t0", "t6"):
+        assert f"v({signal})" in written
+    assert "stop when v(cal_done) > 0.6" in text
+
+
+def test_deck_placeholder_left_unfilled_fails():
+    print("filling the noise deck without its trip point")
+    with pytest.raises(bench.ModelError, match="trip"):
+        bench.fill_deck("noise", header="h", netlist="n", trim="t", thp="p", thn="n")
+
+
+def test_deck_value_without_placeholder_fails():
+    print("filling the caps deck with a value it does not ask for")
+    with pytest.raises(bench.ModelError, match="stop"):
+        bench.fill_deck("caps", header="h", netlist="n", prints="", stop="4")
 
 
 # Agreement
