@@ -43,9 +43,9 @@ xeng clk en rst_n ok cmp_p cmp_n pd go sample cal d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 
 .csparam vdd_rail={vdd}
 .csparam vdda_rail={vdda}
 * Start from the supply ramp with no operating point, because the operating
-* point fails at ss_cold and ff_hot, and hold the step to 0.5 ns, because a run
-* that enters the enable-delay detector with a longer step stops (doc/notes/benches.md).
-.tran 0.5n 13.85u 0 0.5n uic
+* point fails at ss_cold and ff_hot, and hold the step to 2 ns, because a run
+* that enters the enable-delay detector with a 5 ns step stops (doc/notes/benches.md).
+.tran 0.5n 13.85u 0 2n uic
 
 .control
 run

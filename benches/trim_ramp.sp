@@ -66,9 +66,10 @@ xeng clk en rst_n ok cmp_p cmp_n pd go sample cal d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 
 .save v(en) v(cal) v(cal_done) v(ok) v(vdda) v(free) v(ramp) v(cmp_p) v(cmp_n) v(vinp) v(vinn)
 .save v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6)
 
-* Start from zero with no operating point, and hold the step to 0.5 ns as
-* in the trim bench (doc/notes/benches.md).
-.tran 0.5n 17u 0 0.5n uic
+* Start from zero with no operating point, and hold the step to 2 ns, because
+* a run that enters the enable-delay detector with a 5 ns step stops
+* (doc/notes/benches.md).
+.tran 0.5n 17u 0 2n uic
 
 .control
 run

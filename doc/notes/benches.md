@@ -89,3 +89,45 @@ Fifth attempt, a hand study of ff_hot seed 2 with no change kept. The run folder
 - The search itself with a differential input offset: at -0.1, -0.05 and +0.05 mV it votes cmp_n three times at code 56 and ends at code 55, as at zero; at +0.1 mV it votes cmp_n, cmp_p, cmp_n and still ends at 55. Inside the search the decision point of code 56 therefore lies near +0.1 mV.
 
 The search's own context puts the decision point about 0.1 mV above any of the static bisections, and of the effects tried, the short reset, the previous decision and the time since power-up move it towards the search by about a third of the gap, and the engine's way of driving go and the trim ports moves it away: with the short reset and the power-up timing together, the bisection still gives -0.010 against +0.05 to +0.1 in the search. Driving go and the trim ports as the engine does moves the bisection the other way, to -0.06 and -0.105. The decision point thus moves by up to about 0.1 mV with how the comparator is driven, in directions that do not add up to the search's; the code changing 3.4 ns before the first vote at it was not isolated. The row stays open with 0.455 mV. A model that fits the search by rerunning it with offsets would only copy the transistor result, so it was not built.
+
+## Run time, fifth round
+
+Every run here is a hand rerun of a signoff run folder (`rusage all` added after `run`), stock ngspice 45 on one thread, with six to ten runs sharing the eight cores, so the CPU times are those of a loaded machine. Each block of the adc run has this many devices, counted in the run's netlist:
+
+| Block | Instances | MOS each | Other devices each |
+|---|---|---|---|
+| core (extracted) | 1 | 515 (68 sg13_hv_nmos, 447 sg13_hv_pmos, 255 of them trim DAC units) | 21 npn13G2, 23 rppd, 4 rhigh, 6 cap_cmim, about 1500 extracted capacitors |
+| cdac | 1 | 388 | 2050 cap_cmim, 4 rhigh |
+| lsup | 21 | 12 | 1 cap_cmim |
+| sg13g2_buf_2 | 21 | 4 | |
+| lsdown | 3 | 4 | |
+
+That is 1251 MOS in all, 41% of them in the core. The cap_cmim add a node each behind their 55 mohm series resistor, which is why the matrix has 11257 equations.
+
+| Run | Equations | Time points accepted, rejected | Newton iterations | Analysis CPU | Load, factor, solve |
+|---|---|---|---|---|---|
+| adc at tt, whole, 0.5 ns maximum step | 11257 | 52776, 12339 | 214755 | 3434 s | 73%, 16%, 6% |
+| adc at tt, whole, 2 ns maximum step | 11257 | 34726, 13006 | 175735 | 2686 s | 74%, 15%, 6% |
+| trim tt sample 1, whole (the bench since dropped) | 5162 | 29105, 5625 | 114758 | 905 s | 78%, 13%, 4% |
+| model tt sample 1, search deck | 5136 | 10044, 1826 | 38718 | 291 s | 79%, 13%, 3% |
+| model tt sample 1, delay deck | 4433 | 22871, 749 | 62262 | 395 s | 77%, 14%, 4% |
+
+The model seed spends 109 s in its trip deck, 4 s in caps, 20 s in noise and 24 s building and running the model besides these two decks.
+
+Where the steps go: a 3.6 us window of the adc at tt, with 60 inner nodes saved, was split into 2 ns bins after each fall of go in the trim search, and each step was given to the saved node with the largest third divided difference over its level (a proxy for the truncation error). A search vote takes about 78 ns and about 330 accepted steps. About 150 of them fall in the 6 ns from go falling to the comparator's reset being complete, on the go path (the kit buffer's inner node, its output, the lsup latch nodes and go_h) and the comparator's rst, rmp and rdy, and about 50 in the 6 ns around the output latch's decision and the outputs. The 0.5 ns maximum step sets the other 130, from the end of the reset to the detector's crossing. The cdac is parked during the search, and in a conversion each bit adds the switching of its group lines and bottom plates.
+
+Changes tried on that window, one at a time (points accepted, Newton iterations):
+
+| Change | Points | Iterations |
+|---|---|---|
+| none, 0.5 ns maximum step | 9023 | 26912 |
+| the engine's output edges 500 ps in place of 70 ps | 9059 | 27458 |
+| 2 ns maximum step | 3914 | 16357 |
+| 2 ns maximum step and itl4 = 30 | 3914 | 16357 |
+| 2 ns maximum step and maxord = 3 | 3914 | 16357 |
+
+Slower engine edges change nothing, because the kit buffer restores a fast edge at its output. itl4 and maxord change nothing either, so no solve reached ten iterations and the rejected points are rejected on truncation error.
+
+The 2 ns maximum step was then run whole. The adc finished at tt, ss_cold and ff_hot with every code error 0 LSB, first codes of 6.279, 6.236 and 6.348 us and power of 366.8, 312.4 and 431.3 uW, against 0 LSB, 6.280, 6.24 and 6.35 us and 366.6, 312 and 431 uW at 0.5 ns. ripple at tt gave a quiet code of 512 and a shift of 0 LSB, as before, and trim_ramp at tt a residual of 0.2003 mV and a wait of 1.371 us after ok, against 0.20 mV and 1.37 us. The adc run at tt took 2679 s of CPU against 3412 s: 34% fewer points, but 18% fewer iterations, because the rejected points did not fall. The adc, ripple and trim_ramp benches now hold the step to 2 ns.
+
+The model bench's decks keep their steps. With a 2 ns step in the delay deck the bisection's decision point at tt sample 1 moved from +0.085 to +0.145 mV about the DC trip point, so the model's code moved from 63 to 62 and the agreement from 0 to 0.36 mV. The transient decision point therefore depends on the step by about 0.06 mV, which is as large as the search-context shift of the ff_hot sample 2 agreement miss, and the search (0.5 ns) and the bisection (0.25 ns) do not share a step. With a 2 ns step in the search the codes of tt samples 1 and 2 did not move (63 and 55), but the search decides at the same small overdrives, so it keeps its 0.5 ns.
