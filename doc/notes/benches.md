@@ -128,6 +128,6 @@ Changes tried on that window, one at a time (points accepted, Newton iterations)
 
 Slower engine edges change nothing, because the kit buffer restores a fast edge at its output. itl4 and maxord change nothing either, so no solve reached ten iterations and the rejected points are rejected on truncation error.
 
-The 2 ns maximum step was then run whole. The adc finished at tt, ss_cold and ff_hot with every code error 0 LSB, first codes of 6.279, 6.236 and 6.348 us and power of 366.8, 312.4 and 431.3 uW, against 0 LSB, 6.280, 6.24 and 6.35 us and 366.6, 312 and 431 uW at 0.5 ns. ripple at tt gave a quiet code of 512 and a shift of 0 LSB, as before, and trim_ramp at tt a residual of 0.2003 mV and a wait of 1.371 us after ok, against 0.20 mV and 1.37 us. The adc run at tt took 2679 s of CPU against 3412 s: 34% fewer points, but 18% fewer iterations, because the rejected points did not fall. The adc, ripple and trim_ramp benches now hold the step to 2 ns.
+The 2 ns maximum step was then run whole. The adc finished at tt, ss_cold and ff_hot with every code error 0 LSB, first codes of 6.279, 6.236 and 6.348 us and power of 366.8, 312.4 and 431.3 uW, against 0 LSB, 6.280, 6.24 and 6.35 us and 366.6, 312 and 431 uW at 0.5 ns. ripple gave a quiet code of 512 and a shift of 0 LSB at all three corners, as before. trim_ramp gave residuals of 0.2003, 0.2002 and 0.3604 mV and waits of 1.371, 1.238 and 1.438 us after ok at tt, ss_cold and ff_hot, against 0.20, 0.20 and 0.36 mV and 1.37, 1.24 and 1.44 us. The adc run at tt took 2679 s of CPU against 3412 s: 34% fewer points, but 18% fewer iterations, because the rejected points did not fall. The adc, ripple and trim_ramp benches now hold the step to 2 ns.
 
 The model bench's decks keep their steps. With a 2 ns step in the delay deck the bisection's decision point at tt sample 1 moved from +0.085 to +0.145 mV about the DC trip point, so the model's code moved from 63 to 62 and the agreement from 0 to 0.36 mV. The transient decision point therefore depends on the step by about 0.06 mV, which is as large as the search-context shift of the ff_hot sample 2 agreement miss, and the search (0.5 ns) and the bisection (0.25 ns) do not share a step. With a 2 ns step in the search the codes of tt samples 1 and 2 did not move (63 and 55), but the search decides at the same small overdrives, so it keeps its 0.5 ns.
