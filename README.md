@@ -116,14 +116,13 @@ Each row of the specification is printed by one bench. Every bench takes its sup
 |---|---|---|---|---|
 | adc | benches/adc.sp, benches/adc_post.py | pipsar_analog with the engine through d_cosim, inputs through 50 ohm, vref behind 10 ohm with 100 nF, a full-scale 490 kHz sine until calibration ends, then the centres of codes 32, 169, 306, 443, 580, 717, 854 and 991 in turn at 1 MS/s | code_error_lsb, first_code_us, power_uw (with the 71 uW engine allowance from vdd added), vref_power_uw | 42 to 44 minutes |
 | ripple | benches/ripple.sp, benches/ripple_post.py | the same converter at the centre of code 512, three conversions on a quiet vdda, then one at each of three phases of a 20 mVpp, 10 MHz square ripple with 2 ns edges | code_shift_lsb, quiet_code | 32 to 33 minutes |
-| trim | benches/trim.sp, benches/trim_post.py | core with level shifters and the engine, both inputs from vcm through the top-plate switch and loaded by 6.3 pF, the engine's search, then one decision every 120 ns while the input ramps up and down at the found code and up at code 64 | residual_mv, offset_mv, hysteresis_mv, trim_code, two_rail_votes (search votes taken while both rails were high) | 10 to 11 minutes |
-| trim_ramp | benches/trim_ramp.sp, benches/trim_post.py --ramp | the trim bench's circuit with vdda rising from 0 over 10 us while en is high and clk runs, then the up and down ramps at the found code | residual_mv, cal_wait_us (ok rising to cal rising), cal_vdda_v, two_rail_votes | 9 to 10 minutes |
+| trim_ramp | benches/trim_ramp.sp, benches/trim_post.py --ramp | core with level shifters and the engine, both inputs from vcm through the top-plate switch and loaded by 6.3 pF, vdda rising from 0 over 10 us while en is high and clk runs, the engine's search, then one decision every 120 ns while the input ramps up and down at the found code | residual_mv, cal_wait_us (ok rising to cal rising), cal_vdda_v, two_rail_votes | 9 to 10 minutes |
 | polarity | benches/polarity.sp | pipsar_analog with its controls held by sources, one MSB decision after sampling +0.2 V and one after -0.2 V | polarity_errors | 3.2 minutes |
 | comp | benches/comp.sp | core, 400 mV to 0.8 mV steps both ways with a 5 ns en-low pulse, 0 V and 50 uV, a 1.5 ns en-low pulse, a vdda step while en is high, power-up and power-down with an overdrive | delay_ns, resolve_ns, null_leak_v, both_high_v, wrong_decisions, vce_max_v, enable_short_ns | 2 to 5 minutes |
 | trimdac | benches/trimdac.sp | core at DC, trip point at each of the 128 trim codes | step_mv, range_mv | 1 to 2 minutes, five mismatch seeds at each corner besides the nominal run |
 | bias_loop | benches/bias_loop.py | bias core with its loop opened at the gate of xm2 (found by its nets in the drawn core), voltage and current injection (Middlebrook), 1 Hz to 100 GHz | phase_margin_deg, unity_gain_mhz, loop_gain_db | 8 to 19 seconds |
 | bias | benches/bias.sp | power-up from pd, and a 10 us ramp of vdda | startup_us, ok_vdda_v | 2 seconds |
-| model | benches/model.py, model/ | at each corner and seed: the trim DAC's DC trip point at every code (the trimdac walk), the cdac unit capacitances, the comparator's input-referred noise from .noise and its input capacitance, the decision point by a bisection of ten real decisions and the delay at eight overdrives, and the engine's trim search on the transistor core; then the real-number model on these parameters, its own search and a -1 dBFS coherent sine of 8192 conversions | sndr_db, agreement_mv, enob, model_code, transistor_code, noise_mv, offset_mv, latch_shift_mv | 6 to 14 minutes |
+| model | benches/model.py with its decks in benches/model/, model/ | at each corner and seed: the trim DAC's DC trip point at every code (trip.sp, the trimdac walk), the cdac unit capacitances (caps.sp), the comparator's input-referred noise from .noise and its input capacitance (noise.sp), the engine's trim search on the transistor core with the core's level shifters, both inputs from vcm through the top-plate switch and loaded by 6.3 pF (search.sp), the decision point by a bisection of ten real decisions at the found code and the next one up and the delay at eight overdrives (delay.sp); then the real-number model on these parameters, its own search and a -1 dBFS coherent sine of 8192 conversions | sndr_db, agreement_mv, transistor_residual_mv, model_residual_mv, offset_mv (decision point at code 64), two_rail_votes (search votes taken while both rails were high), enob, model_code, transistor_code, noise_mv, latch_shift_mv, delay_ns | 6 to 14 minutes |
 | logic | benches/logic.py, tests/logic/ | the engine inside the model in Verilator, a self-checking bench of calibrations, conversions, en, rst_n and ok dropped mid-way and the ready and code timing, then the reset test in Icarus | failures, reset_unknowns | 24 seconds |
 | flow | flow/flow.py | the kit's OpenROAD-flow-scripts flow on sar_engine through routing, then OpenSTA on the routed design at the slow and the fast corner alone with a 5% derate, and report_power at the typical corner | violations, worst_slack_ns, capture_setup_slack_ns, area_um2, power_uw | 62 seconds |
 
