@@ -106,7 +106,7 @@ with ``signoff sim signoff/pipsar.toml comp --corner CORNER`` or as part of
      - The search starts before the bias settles.
      - serious
      - The engine waits for ok and two clk edges.
-     - ``trim`` and ``adc`` first_code_us
+     - ``model`` (its search) and ``adc`` first_code_us
    * - B5
      - CI time over the CPU limit.
      - moderate
@@ -211,20 +211,21 @@ with ``signoff sim signoff/pipsar.toml comp --corner CORNER`` or as part of
        decisions, and the converter's operating point fails at ss_cold and
        ff_hot, so those corners gave no figures.
      - serious
-     - The adc, ripple and trim runs start from a 50 ns supply ramp with no
-       operating point and hold the step to 0.5 ns. Every stop seen was at
-       the enable-delay snap entered with a step of 1 to 5 ns
+     - The adc, ripple and trim_ramp runs start from a 50 ns supply ramp
+       with no operating point and hold the step to 2 ns, the model bench's
+       search to 0.5 ns. Every stop seen was at the enable-delay detector
+       entered with a step of 5 ns, or at the snap it once had
        (doc/notes/benches.md). The 0.40 mV residual of trim tt sample 4 did
        come from the losing rail: in the CI trace all three votes at code 76
        had both rails high with cmp_n first, so bit 2 was cleared and the
-       search ended at 75. The trim bench now counts such votes
+       search ended at 75. The trim bench then counted such votes
        (two_rail_votes): 3 of 21 in four tt seeds and 8 to 10 of 21 in every
-       ff_hot seed of that CI run. With the one-hot outputs the same seed
+       ff_hot seed of that CI run. The model bench's search counts them now. With the one-hot outputs the same seed
        ends at code 74 with 0.16 mV, within half a step plus the hysteresis,
        and no such vote.
-     - every ``adc``, ``ripple`` and ``trim`` run finishing at tt, ss_cold
-       and ff_hot in ``signoff run signoff/pipsar.toml``; ``trim``
-       two_rail_votes, row search_votes_one_rail
+     - every ``adc``, ``ripple``, ``trim_ramp`` and ``model`` run finishing
+       at tt, ss_cold and ff_hot in ``signoff run signoff/pipsar.toml``;
+       ``model`` two_rail_votes, row search_votes_one_rail
    * - R6
      - The bias core's loop stability is shown only by transients.
      - moderate

@@ -52,7 +52,7 @@ Every transistor figure below comes from the drawn core's extracted netlist with
 | flow: routing and design-rule violations, worst slack slow and fast with a 5% derate | 0, at least 0 ns | 0, 0.106 ns (fast hold; capture setup 1.11 ns slow, 0.49 ns fast) | | |
 | drawn core: DRC errors, LVS, delay at 0.8 mV (signoff/core.toml) | 0, match, at most 25 ns | 0, match, 22.0 | 23.9 | 22.8 |
 
-delay_ns runs from the input step to the crossing of the third stage's outputs thp and thn. The output latch then decides once the enable delay ends, and resolve_ns is the time from rdy to the winning output at half vdda. The adc, ripple and trim runs start from a 50 ns supply ramp with no operating point and hold their time step to 0.5 ns, which lets every run finish at every corner (doc/notes/benches.md). The offset before trim is read from a fast ramp, one decision per 2.4 mV, so it is coarse. The stretch residual of 0.4 mV is missed by one ff_hot seed (0.52 mV). Every steering pair of the trim DAC switches both sides, from the two outputs of the trim bit's lsup, so a unit's drain keeps its level whichever latch node takes its current (doc/notes/core.md). The bias bench puts the vdda threshold of ok at 2.63, 2.73 and 2.48 V at tt, ss_cold and ff_hot.
+delay_ns runs from the input step to the crossing of the third stage's outputs thp and thn. The output latch then decides once the enable delay ends, and resolve_ns is the time from rdy to the winning output at half vdda. The adc, ripple and trim_ramp runs start from a 50 ns supply ramp with no operating point and hold their time step to 2 ns, which lets every run finish at every corner, and the model bench's search and bisection hold theirs to 0.5 and 0.25 ns (doc/notes/benches.md). The residual after trim is the decision point, found by the model bench's bisection of real decisions, at the code that the engine's search finds on the transistors, and the offset before trim is the DC trip point at code 64 shifted by the output latch's offset that the same bisection finds at the found code. Every steering pair of the trim DAC switches both sides, from the two outputs of the trim bit's lsup, so a unit's drain keeps its level whichever latch node takes its current (doc/notes/core.md). The bias bench puts the vdda threshold of ok at 2.63, 2.73 and 2.48 V at tt, ss_cold and ff_hot.
 
 The adc bench adds 71 uW for the engine, which draws nothing in ngspice: the flow's report_power gives 70.5 uW at 1 MS/s at the typical corner (vectorless, with each comparator rail toggling 11 times a microsecond), above the plan's 20 uW, so the allowance was raised to it. The same 71 uW is in the ss_cold and ff_hot power, where the flow was not asked for the engine's power. The figure of merit uses each corner's adc power and the worst seed's ENOB. The flow gives the engine 4621 um2 of standard cells.
 
@@ -130,7 +130,7 @@ The trim, trimdac and model benches run five fixed mismatch seeds at each corner
 
 ## Layout
 
-The core (bias, trim DAC and comparator) is drawn by layout/core.py, a klayout.db script that places the kit's PCells row by row from a table and wires each net on Metal3 tracks with Metal2 straps and Metal4 risers. The output latch and third-stage rows are wired as mirror images of themselves, so the paired nets see equal coupling. `make layout` writes build/layout/core.gds, and `make picture` redraws doc/core_layout.png from it. The core is 144.5 um by 648.0 um (0.094 mm2). signoff/core.toml checks it on its own (DRC in the kit's KLayout deck, LVS, and core_delay on the extracted core), and signoff/pipsar.toml simulates its extracted netlist in every converter and comparator bench. doc/notes/layout.md gives the floorplan, the matching and the failures met.
+The core (bias, trim DAC and comparator) is drawn by layout/core.py, a klayout.db script that places the kit's PCells row by row from a table and wires each net on Metal3 tracks with Metal2 straps and Metal4 risers. The output latch and third-stage rows are wired as mirror images of themselves, so the paired nets see equal coupling. `make layout` writes build/layout/core.gds, and `make picture` redraws doc/core_layout.png from it. The core is 140.5 um by 619.2 um (0.087 mm2). signoff/core.toml checks it on its own (DRC in the kit's KLayout deck, LVS, and core_delay on the extracted core), and signoff/pipsar.toml simulates its extracted netlist in every converter and comparator bench. doc/notes/layout.md gives the floorplan, the matching and the failures met.
 
 The planted layout fault floating_ties (tests/faults/floating_ties.patch) leaves out the Via1 of every substrate and well tie, and LVS catches it.
 
@@ -148,9 +148,9 @@ Each script exits with 0 when clean, 1 on a violation and 2 when it cannot run (
 
 ## Sweeps outside CI
 
-`make -k crossings` runs the comp, trimdac, bias and bias_loop benches, and two trim seeds, at four crossings defined in benches/crossings/crossings.toml. Each crossing pairs a transistor corner with passives of the other side: ss_hot (ss, 125 C, 1.14 V, 3.0 V, bcs), ff_cold (ff, -55 C, 1.26 V, 3.6 V, wcs), ff_hot_low (ff, 125 C, 1.14 V, 3.0 V, wcs) and ss_cold_high (ss, -55 C, 1.14 V, 3.6 V, bcs). `signoff sim` takes no fewer than two samples, so the trim part runs two seeds. `make -k mismatch-30` runs the trim and trimdac benches with 30 fixed seeds at tt and prints the offset sigma and largest offset, the worst residual and the worst step.
+`make -k crossings` runs the comp, trimdac, bias and bias_loop benches, and two seeds of the model bench, at four crossings defined in benches/crossings/crossings.toml. Each crossing pairs a transistor corner with passives of the other side: ss_hot (ss, 125 C, 1.14 V, 3.0 V, bcs), ff_cold (ff, -55 C, 1.26 V, 3.6 V, wcs), ff_hot_low (ff, 125 C, 1.14 V, 3.0 V, wcs) and ss_cold_high (ss, -55 C, 1.14 V, 3.6 V, bcs). `signoff sim` takes no fewer than two samples, so the model part runs two seeds. `make -k mismatch-30` runs the model and trimdac benches with 30 fixed seeds at tt and prints the offset sigma and largest offset, the worst residual and the worst step.
 
-The crossings below come from `make -k crossings` on the drawn core (extracted layout), the core as committed with this README.
+The crossings below come from `make -k crossings` on the drawn core (extracted layout) as it was before the trim DAC's reference and sense arrays became one device each, and the trim seeds from the trim bench, which the model bench has since replaced. They have not been rerun on the present core.
 
 | Crossing | trimdac step, range | bias start-up, ok threshold | bias loop margin | comp | trim, two seeds |
 |---|---|---|---|---|---|
@@ -161,16 +161,16 @@ The crossings below come from `make -k crossings` on the drawn core (extracted l
 
 The enable delay follows the bias current and the ramp capacitor, so the wcs passives lengthen it. At ff_cold and ff_hot_low it exceeds the 65 ns that the conversion budget allows, and at ff_hot_low ten decisions of about 100 ns each would no longer fit in the 1 us conversion period. Neither crossing is a signoff corner, and the converter was not simulated there.
 
-`make -k mismatch-30` was run on the drawn core (extracted layout), the core as committed with this README, at tt:
+`make -k mismatch-30-trimdac` was run on the present core (extracted layout) at tt. The offset and residual rows below come from `make -k mismatch-30` on the core before the merge, when the trim bench still measured them, and have not been rerun with the model bench.
 
 | Figure over 30 seeds | Value |
 |---|---|
-| offset before trim, sigma | 1.96 mV |
-| offset before trim, largest | 4.51 mV (sample 7) |
-| residual after trim, worst | 0.44 mV (sample 28), against 0.8 mV |
-| search votes taken with both rails high | 0 in every seed |
-| largest trim step, worst | 0.460 mV (sample 22), against 0.6 mV |
-| largest trim step, mean and sigma | 0.426 mV, 0.016 mV |
+| largest trim step, worst | 0.483 mV (sample 4), against 0.6 mV (0.460 mV, sample 22, before the merge) |
+| largest trim step, mean and sigma | 0.426 mV, 0.018 mV |
+| offset before trim, sigma (core before the merge, trim bench) | 1.96 mV |
+| offset before trim, largest (core before the merge, trim bench) | 4.51 mV (sample 7) |
+| residual after trim, worst (core before the merge, trim bench) | 0.44 mV (sample 28), against 0.8 mV |
+| search votes taken with both rails high (core before the merge, trim bench) | 0 in every seed |
 
 ## Open items
 

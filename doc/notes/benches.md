@@ -102,7 +102,7 @@ Every run here is a hand rerun of a signoff run folder (`rusage all` added after
 | sg13g2_buf_2 | 21 | 4 | |
 | lsdown | 3 | 4 | |
 
-That is 1251 MOS in all, 41% of them in the core. The cap_cmim add a node each behind their 55 mohm series resistor, which is why the matrix has 11257 equations.
+That is 1251 MOS in all, 41% of them in the core. The cap_cmim add a node each behind their 55 mohm series resistor, which is why the matrix has 11257 equations. Since then the trim DAC's 112 reference units and 8 sense units have become one device each (doc/notes/core.md), so the extracted core has 449 devices instead of 569 and 395 MOS instead of 515, and an adc run evaluates 1131 MOS.
 
 | Run | Equations | Time points accepted, rejected | Newton iterations | Analysis CPU | Load, factor, solve |
 |---|---|---|---|---|---|
