@@ -44,10 +44,6 @@ xdp outp cmp_p vdd 0 lsdown
 xdn outn cmp_n vdd 0 lsdown
 xdk ok okl vdd 0 lsdown
 
-* Tie every node to ground through 1 Tohm, as the trimdac walk does, because
-* the operating point fails without it at tt sample 5 of the drawn core.
-.option rshunt=1e12
-
 .control
 set num_threads=1
 set wr_singlescale
