@@ -1,25 +1,33 @@
 * pipsar trim DAC
 .subckt trimdac t0 t1 t2 t3 t4 t5 t6 t0b t1b t2b t3b t4b t5b t6b lata latb vbp vbc vdda vss
 
-* reference, one core source into one wide device
-* A wide channel carries 0.78 times the current per um of a 0.4 um unit at tt,
-* 0.66 times at ss_cold and 0.88 times at ff_hot, so xrd is 57.6 um wide rather
-* than the 44.8 um of 112 units. It gives the units their old current at tt,
-* 14% more at ss_cold and 11% less at ff_hot. Its spread is a gain error of the
-* DAC, not a step error, so it needs no units of its own.
+* reference, one core source spread over 112 units
 xrf_s rf1 vbp vdda vdda sg13_hv_pmos w=2u l=4u $ one core unit, 2 uA
 xrf_c rf vbc rf1 vdda sg13_hv_pmos w=4u l=1u $ cascode at the source density
 xrn rf rf vss vss sg13_hv_nmos w=4u l=8u $ 32 um2, its mismatch scales every step
 xrm vg rf vss vss sg13_hv_nmos w=4u l=8u $ 1:1 with xrn
-xrd vg vg vdda vdda sg13_hv_pmos w=57.6u l=20u $ 2 uA at the vg of 112 units at tt
+xrd1 vg vg vdda trim_u8
+xrd2 vg vg vdda trim_u8
+xrd3 vg vg vdda trim_u8
+xrd4 vg vg vdda trim_u8
+xrd5 vg vg vdda trim_u8
+xrd6 vg vg vdda trim_u8
+xrd7 vg vg vdda trim_u8
+xrd8 vg vg vdda trim_u8
+xrd9 vg vg vdda trim_u8
+xrd10 vg vg vdda trim_u8
+xrd11 vg vg vdda trim_u8
+xrd12 vg vg vdda trim_u8
+xrd13 vg vg vdda trim_u8
+xrd14 vg vg vdda trim_u8
 
 * start-up boost
-* The gates on vg hold about 4.5 pF, which 2 uA would slew for two microseconds.
+* The unit gates hold about 4 pF, which 2 uA would slew for two microseconds.
 * xbs1 pulls vg down with about 40 times the shortfall of the sense current
 * against xsp, so the boost fades as the units reach about two thirds of their
 * current instead of releasing late and driving vg past its final level. xbs2
 * opens the path only while the reference runs, so power-down draws nothing.
-xsen sd vg vdda vdda sg13_hv_pmos w=4u l=20u $ the current of eight units at tt, only the boost reads it
+xsen sd vg vdda trim_u8
 xsd sd sd vss vss sg13_hv_nmos w=0.5u l=4u $ sense mirror input
 xsm sb sd vss vss sg13_hv_nmos w=0.5u l=4u $ 1:1 with xsd
 xsp sb vbp vdda vdda sg13_hv_pmos w=0.3u l=15u $ about 90 nA, 60 to 75% of the sense current
@@ -43,10 +51,6 @@ xw2 s2 t2 t2b lata latb vdda trim_sw
 * Segment j of eight units goes to lata once t6 t5 t4 t3 reads j or more. A
 * carry then swaps one segment for seven units instead of 64 for 63, which
 * keeps every step within 0.6 mV under the kit's width and threshold spread.
-* Every source that sets a step stays made of 0.4 um units. A single wider
-* device carries less current per um than the units, by a share that moves
-* with the corner (see the reference), and would put that error into every
-* carry.
 xg1 g1 vg vdda trim_u8
 xg2 g2 vg vdda trim_u8
 xg3 g3 vg vdda trim_u8

@@ -31,11 +31,8 @@ ROWS = [
      "xbias.xoi_c", "xbias.xov_p", "xbias.xci_p", "xbias.xcv_p", "xbias.xok_p*",
      "xtrim.xrf_s", "xtrim.xrf_c", "xtrim.xsp", "xbias.xm2"],
 
-    # trim reference and sense devices, then the units that set the steps
-    ["turn:xtrim.xrd", "turn:xtrim.xsen"],
+    # trim units, then their steering pairs and segment networks over three rows
     "array",
-
-    # steering pairs and segment networks over three rows
     ["xtrim.xw*"] + [f"xtrim.xv{k}" for k in range(1, 3)],
     [f"xtrim.xv{k}" for k in range(3, 10)],
     [f"xtrim.xv{k}" for k in range(10, 16)],
@@ -93,14 +90,10 @@ TWINS = dict(p for a, b in [("xcmp.thn", "xcmp.thp"), ("xcmp.s2a", "xcmp.s2b"), 
 # The reset of the output latch rises on the axis of the mirrored rows.
 AXIS_NETS = ["xcmp.rdy"]
 
-# Risers of trim DAC nets keep two pitches from those of the latch nodes. A
-# segment node joins one latch node through a conducting PMOS, so its coupling
-# into the other acts as coupling between the two and slows the comparator.
-LATCH_NETS = ["lata", "latb"]
-
 # Trim units, spread by bit over the rows of one array
-ARRAY = ["xtrim.xs0", "xtrim.xs1", "xtrim.xs2"] + [f"xtrim.xg{k}" for k in range(1, 16)]
-ARRAY_ROWS = 3
+ARRAY = (["xtrim.xs0", "xtrim.xs1", "xtrim.xs2", "xtrim.xsen"] + [f"xtrim.xg{k}" for k in range(1, 16)]
+         + [f"xtrim.xrd{k}" for k in range(1, 15)])
+ARRAY_ROWS = 4
 
 # Bent resistors: legs per resistor, odd so the ends lie at the bottom and top.
 LEGS = {"xbias.xr1": 47, "xbias.xrv": 61, "xcmp.xr2a": 3, "xcmp.xr2b": 3, "xcmp.xr3p": 3, "xcmp.xr3n": 3}
@@ -507,12 +500,6 @@ def build():
         found = {-1 if 2 * x < axes[c // 2] else 1 for c, xs in presence.get(net, []) if c in block for x in xs}
         return sorted(found) or [0]
 
-    def clear_of_latch(net, x, low, high):
-        if not net.startswith("xtrim."):
-            return True
-        return all(abs(x - other) >= 2 * PITCH or high < presence[latch][0][0] or low > presence[latch][-1][0]
-                   for latch in LATCH_NETS for other in riser_x.get(latch, []))
-
     def free(x, low, high):
         return all(abs(x - other) >= PITCH or high < start or low > end for other, start, end in taken)
 
@@ -523,11 +510,10 @@ def build():
                 return x
         fail(f"no room for a riser near {xs[len(xs) // 2]}")
 
-    # place the risers: the axis nets and latch nodes, then twin pairs mirrored, then the rest clear of the mirrored rows
+    # place the risers: the axis nets, then twin pairs mirrored, then the rest clear of the mirrored rows
     riser_x = {}
     order = sorted(presence, key=lambda n: presence[n][0][0] - presence[n][-1][0])
-    first = AXIS_NETS + LATCH_NETS
-    order = [n for n in first if n in presence] + [n for n in order if n not in first]
+    order = [n for n in AXIS_NETS if n in presence] + [n for n in order if n not in AXIS_NETS]
     for net in order:
         if net in riser_x or (len(presence[net]) < 2 and len(sides(net)) < 2):
             continue
@@ -554,8 +540,7 @@ def build():
                 taken += [(x, low, high), (2 * axis - x, low, high)]
             continue
         crosses = any(low <= c <= high for c in block)
-        x = search(xs, lambda x: free(x, low, high) and not (crosses and abs(x - axis) < reach)
-                   and clear_of_latch(net, x, low, high))
+        x = search(xs, lambda x: free(x, low, high) and not (crosses and abs(x - axis) < reach))
         riser_x[net] = [x]
         taken.append((x, low, high))
 

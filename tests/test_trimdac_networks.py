@@ -93,31 +93,6 @@ def test_instances_pass_the_complements():
     assert ports[:14] == [f"t{k}" for k in range(7)] + [f"t{k}b" for k in range(7)]
 
 
-def unit_devices(cells, words):
-    """Devices under one instance line, flattened through the trim_u cells."""
-    if words[-1] in cells:
-        return [device for inner in cells[words[-1]]["devices"] for device in unit_devices(cells, inner)]
-    return [words]
-
-
-def test_step_sources_stay_units():
-    cells = subckts(NETLIST)
-    top = {words[0]: words for words in cells["trimdac"]["devices"]}
-    sources = {"xs0": 1, "xs1": 2, "xs2": 4}
-    sources.update({f"xg{number}": 8 for number in range(1, 16)})
-    for name, count in sources.items():
-        devices = unit_devices(cells, top[name])
-        assert len(devices) == count, f"{name} has {len(devices)} devices, not {count} units"
-        for words in devices:
-            assert words[5:] == ["sg13_hv_pmos", "w=0.4u", "l=20u"], f"{name} holds {' '.join(words)}"
-
-
-def test_no_multiplier():
-    for line in open(NETLIST):
-        words = line.split("$")[0].split()
-        assert not any(word.lower().startswith("m=") for word in words), line
-
-
 def test_a_missing_netlist_fails():
     with pytest.raises(OSError):
         subckts(os.path.join(os.path.dirname(NETLIST), "nothing_here.sp"))

@@ -109,38 +109,3 @@ The cause was the steering. The lata side of each steering pair and segment had 
 
 Both sides now switch. Each lsup already gives both polarities, so the core takes the complements t0b to t6b as ports, each binary pair takes t on its latb side and the complement on its lata side, and each segment's lata path is the dual of its latb network on the complements (tests/test_trimdac_networks.py checks both networks at every code). In the same operating point the unit drains now sit at 1.25 to 1.38 V in either state. A first cut made the complements with seven inverters inside the trim DAC. Its trim runs met the residual at every corner, but each inverter output jumps between the rails in the trimdac bench's DC sweep of the codes, so the sweep fell back to gmin stepping about 400 times at ss_cold and a run took 14 minutes on the loaded machine against 1 to 2.5 minutes before.
 
-## Converter runs evaluated 255 trim DAC units
-
-Every converter transient evaluates each device of the extracted core at every Newton iteration, and 255 of its 569 devices were trim DAC units (PMOS of W 0.4 um, L 20 um, with the array's dummies). The 112 diode-connected reference units and the eight sense units set no step of their own, because the reference's spread scales every step together and the sense current only decides when the start-up boost fades. Each group is now one device with a single finger, since Magic extracts every finger as a device of its own. The extracted core has 449 devices, 327 of them PMOS, against 569 and 447.
-
-A wide channel does not carry the current of the units it replaces. In the kit's model a PMOS of L 20 um that is 0.4 um wide carries more current per um of width than a wider one, and the gap moves with the corner. A nominal DC deck that was not kept in the project gave, with the gate at the voltage that 112 units set at 2 uA:
-
-| Width of the single device | Current per um against a 0.4 um unit, tt | ss_cold | ff_hot |
-|---|---|---|---|
-| 0.8 um | 0.87 | 0.79 | 0.93 |
-| 3.2 um | 0.79 | 0.68 | 0.89 |
-| 44.8 um | 0.78 | 0.66 | 0.88 |
-
-A reference of the same area as its units (W 44.8 um) therefore raised every step by 28% at tt, 46% at ss_cold and 13% at ff_hot, to 0.507, 0.482 and 0.546 mV, and five seeds at ff_hot reached 0.596 mV (signoff sim trimdac --schematic). xrd is 57.6 um wide instead, so the units keep their current at tt, and xsen is 4 um wide for the same reason. The DAC gain now follows the corner a little, with the step 14% larger at ss_cold and 11% smaller at ff_hot than with the units, which narrows its spread over the corners. With the latch nodes held at 0.9 V at code 64, the schematic bias and DAC alone reach 0.1% of their current 2.63, 2.58 and 2.81 us after pd falls at tt, ss_cold and ff_hot, against 2.41, 2.45 and 3.02 us with the units (a deck that was not kept).
-
-The binary units and the 15 segments stay units. With each drawn as one device (W 0.8 um for bit 1, 1.6 um for bit 2, 3.2 um for each segment, beside the 44.8 um reference), a segment carries about 6.3 units at tt and every carry falls short. Over 30 seeds at tt on the schematic (signoff sim signoff/pipsar.toml trimdac --corner tt --samples 30 --schematic) the smallest step of each seed was 0.13 to 0.22 mV. The largest was 0.525 mV at worst (sample 19), with a mean of 0.505 mV and a sigma of 0.012 mV. A merged device would also be simulated with too little width spread, because the kit draws 3 nm of width spread per device whatever its width or finger count. tests/test_trimdac_networks.py checks that every source of a step is built of 0.4 um units.
-
-On the extracted core the steps and the comparator hold. The corner figures come from signoff sim signoff/pipsar.toml trimdac comp bias --corner tt,ss_cold,ff_hot -j 2, which also runs the five seeds of trim_step_mismatch at each corner:
-
-| Figure | Units, tt | ss_cold | ff_hot | Single xrd and xsen, tt | ss_cold | ff_hot |
-|---|---|---|---|---|---|---|
-| trim_step (mV) | 0.399 | 0.330 | 0.486 | 0.400 | 0.384 | 0.428 |
-| trim_range (mV) | 25.0 | 20.7 | 30.5 | 25.1 | 24.0 | 26.9 |
-| Largest step over five seeds (mV) | 0.445 | 0.372 | 0.538 | 0.483 | 0.476 | 0.504 |
-| delay_ns | 22.0 | 23.9 | 22.7 | 21.7 | 23.7 | 21.3 |
-| enable_short_ns | 60.9 | 52.8 | 64.7 | 61.1 | 53.2 | 64.7 |
-
-make mismatch-30-trimdac runs 30 seeds at tt on the extracted core:
-
-| Largest step over 30 seeds | Units | Single xrd and xsen |
-|---|---|---|
-| Worst | 0.460 mV (sample 22) | 0.483 mV (sample 4) |
-| Mean | 0.426 mV | 0.426 mV |
-| Sigma | 0.016 mV | 0.018 mV |
-
-Magic numbers the devices anew, so each seed now draws its mismatch onto other devices. Sample 4 draws a bit 2 that is about 2% weak, so each carry reaches 0.44 to 0.48 mV and each step where bit 2 turns on falls to 0.37 mV. That is the spread of the seven binary units, which this change leaves as it was, and the mean over 30 seeds is unchanged.

@@ -4,14 +4,13 @@ The core (bias, trim DAC and comparator) is drawn by layout/core.py in klayout.d
 
 ## Floorplan
 
-The core is 140.5 um wide and 619.2 um tall (0.087 mm2). Its rows run from the bottom up:
+The core is 144.5 um wide and 648.0 um tall (0.094 mm2). Its rows run from the bottom up:
 
 | Rows | Contents |
 |---|---|
 | 1 | bias resistors xr1 and xrv (bent rppd), the bias compensation cap and the three decoupling caps |
 | 2, 3 | bias and trim reference NMOS, then PMOS, with xm2 in a well of its own |
-| 4 | trim reference xrd (PMOS of 57.6 um by 20 um) and sense device xsen (4 um by 20 um), turned upright |
-| 5 to 7 | the 127 trim units of bits 0 to 2 and the 15 segments (PMOS of 0.4 um by 20 um) turned upright, with a dummy at each end of each row |
+| 4 to 7 | the 247 trim units (PMOS of 0.4 um by 20 um) turned upright, with a dummy at each end of each row |
 | 8 to 10 | trim steering pairs of bits 0 to 2 and the 15 segment networks |
 | 11 | tail source, input pair and bleeds |
 | 12, 13 | latch units |
@@ -21,7 +20,7 @@ The core is 140.5 um wide and 619.2 um tall (0.087 mm2). Its rows run from the b
 | 18 | enable delay and reset logic |
 | 19 | clamp reference and its cap |
 
-Each row has a wiring channel below it and one above it. Every transistor's gate leaves downwards and its source and drain upwards, each pin on its own Metal2 strap, and each net has one Metal3 track in a channel. A net that appears in more than one channel gets a Metal4 riser near the middle of its pins, and a riser of a trim DAC net keeps 2.4 um, two pitches, from the risers of lata and latb. Nets whose spans do not overlap share a track. A substrate tie (ptap1) or well tie (ntap1) runs under every group of devices, so no N+ area lies more than one row height, under 20 um, from a tie. A group taller than 16 um (the trim devices) gets a second tie above it, because the top of a 20 um unit would otherwise lie 21.4 um from its tie (LU.a). Every port is labelled on its first Metal3 track, and every inner net carries its schematic name as a text label there too, so the extracted netlist keeps the names that the benches probe.
+Each row has a wiring channel below it and one above it. Every transistor's gate leaves downwards and its source and drain upwards, each pin on its own Metal2 strap, and each net has one Metal3 track in a channel. A net that appears in more than one channel gets a Metal4 riser near the middle of its pins. Nets whose spans do not overlap share a track. A substrate tie (ptap1) or well tie (ntap1) runs under every group of devices, so no N+ area lies more than one row height, under 20 um, from a tie. A group taller than 16 um (the trim units) gets a second tie above it, because the top of a 20 um unit would otherwise lie 21.4 um from its tie (LU.a). Every port is labelled on its first Metal3 track, and every inner net carries its schematic name as a text label there too, so the extracted netlist keeps the names that the benches probe.
 
 ## Mirrored rows
 
@@ -35,20 +34,19 @@ Rows 14 to 16 are wired as their own mirror image about the core's axis, so ever
 | latch units | two rows of nine places with xkxa, xkxb, xcta and xctb in the middle, the b side mirrored about the middle of each row |
 | push-pull units | xpa and xpb, xua and xub mirrored about the middle of row 14 |
 | second and third stage | the a side on the left, mirrored by the b side on the right |
-| trim units | bits 0 to 2 and the 15 segments spread evenly over one array of three rows by the order of the script's `spread` |
-| xrd, xsen | one device each in the row below the array, because the reference's spread is a gain error of the trim DAC and the sense current only sets when the start-up boost fades |
+| trim units | bits 0 to 2, the 15 segments, the 14 reference arrays and the sense units spread evenly over one array of four rows by the order of the script's `spread` |
 
 In each latch row every group (xda, xdb, xxa, xxb) is centred on the row's axis. The diode groups take two places in each row. The cross-coupled groups take two places in one row and one in the other, xxa twice in the upper row and xxb twice in the lower, so their centroids lie a third of the row pitch apart vertically. Each cmp_unit is its npn13G2 with its rppd bent into seven legs beside it, and the units of the b side are mirrored.
 
 ## Results
 
-`signoff run signoff/core.toml` ends in SIGNOFF PASS on the committed layout. DRC finds zero errors in the kit's KLayout deck, LVS matches, 3.24 pF of wiring is extracted, and the planted fault floating_ties is caught by LVS. `make rules` finds no LU.b or wide-metal spacing violation. The comp bench of that run, on the extracted core, gives:
+`signoff run signoff/core.toml` ends in SIGNOFF PASS on the committed layout. DRC finds zero errors in the kit's KLayout deck, LVS matches, 3.96 pF of wiring is extracted, and the planted fault floating_ties is caught by LVS. `make rules` finds no LU.b or wide-metal spacing violation. The comp bench of that run, on the extracted core, gives:
 
 | Corner | Delay at 0.8 mV (limit 25 ns) | Enable delay after a short reset (at least 45 ns) | wrong_decisions | both_high_v | resolve_ns |
 |---|---|---|---|---|---|
-| tt | 21.7 ns | 61.3 ns | 0 | 51 uV | 4.0 ns |
-| ss_cold | 23.7 ns | 53.8 ns | 0 | 42 uV | 2.8 ns |
-| ff_hot | 21.3 ns | 64.1 ns | 0 | 62 uV | 6.2 ns |
+| tt | 22.0 ns | 61.2 ns | 0 | 51 uV | 4.0 ns |
+| ss_cold | 23.9 ns | 53.4 ns | 0 | 42 uV | 2.9 ns |
+| ff_hot | 22.8 ns | 64.0 ns | 0 | 62 uV | 6.3 ns |
 
 The extracted wiring of la and lb is 17.1 fF each, dp and dn carry 3.84 fF each, and each couples 1.0 fF to the latch node of its own side and less than 0.15 fF to the other. thp and thn carry 7.55 and 7.59 fF (the extracted netlist of that run).
 
@@ -113,10 +111,6 @@ Once both sides of the trim steering switch, each segment's drain node reaches l
 
 The second split is kept. It gives 22.0 and 23.9 ns at tt and ss_cold, against 25 ns allowed, so the margin is about 1 ns, and the coupling between the segment wiring and the latch nodes that sets it was not analysed further.
 
-### A segment riser beside lata slowed the comparator
-
-Once the trim reference and sense were drawn as single devices and the units moved into three rows instead of four, the riser of xtrim/g12 came to run 1.2 um from that of lata along the three steering rows, and their coupling rose from 1.49 to 3.53 fF. The delay of the falling case at 0.8 mV went from 22.7 to 25.1 ns at ff_hot, over the 25 ns limit (signoff run signoff/core.toml, extracted layout), although the totals on lata and latb hardly moved (101 and 118 fF). The risers of trim DAC nets now keep two pitches from those of lata and latb. The coupling between g12 and lata is then 1.76 fF, and the delay is 21.7, 23.7 and 21.3 ns at tt, ss_cold and ff_hot.
-
 ## Open items
 
-The delay at 0.8 mV leaves about 1.3 ns of margin at ss_cold and depends on the split of the trim steering rows and on where the trim risers run (above). The delay split between the two polarities comes from the first stage and follows the unequal loads of lata and latb.
+The delay at 0.8 mV leaves about 1 ns of margin at ss_cold and depends on the split of the trim steering rows (above). The delay split between the two polarities comes from the first stage and follows the unequal loads of lata and latb.
