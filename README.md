@@ -130,7 +130,7 @@ The trim, trimdac and model benches run five fixed mismatch seeds at each corner
 
 ## Layout
 
-The core (bias, trim DAC and comparator) is drawn by layout/core.py, a klayout.db script that places the kit's PCells row by row from a table and wires each net on Metal3 tracks with Metal2 straps and Metal4 risers. The output latch and third-stage rows are wired as mirror images of themselves, so the paired nets see equal coupling. `make layout` writes build/layout/core.gds, and `make picture` redraws doc/core_layout.png from it. The core is 140.5 um by 619.2 um (0.087 mm2). signoff/core.toml checks it on its own (DRC in the kit's KLayout deck, LVS, and core_delay on the extracted core), and signoff/pipsar.toml simulates its extracted netlist in every converter and comparator bench. doc/notes/layout.md gives the floorplan, the matching and the failures met.
+The core (bias, trim DAC and comparator) is drawn by layout/core.py, a klayout.db script that places the kit's PCells row by row from a table and wires each net on Metal3 tracks with Metal2 straps and Metal4 risers. The output latch and third-stage rows are wired as mirror images of themselves, so the paired nets see equal coupling. `make layout` writes build/layout/core.gds, and `make picture` redraws doc/core_layout.png from it. The core is 144.5 um by 648.0 um (0.094 mm2). signoff/core.toml checks it on its own (DRC in the kit's KLayout deck, LVS, and core_delay on the extracted core), and signoff/pipsar.toml simulates its extracted netlist in every converter and comparator bench. doc/notes/layout.md gives the floorplan, the matching and the failures met.
 
 The planted layout fault floating_ties (tests/faults/floating_ties.patch) leaves out the Via1 of every substrate and well tie, and LVS catches it.
 
@@ -150,7 +150,7 @@ Each script exits with 0 when clean, 1 on a violation and 2 when it cannot run (
 
 `make -k crossings` runs the comp, trimdac, bias and bias_loop benches, and two seeds of the model bench, at four crossings defined in benches/crossings/crossings.toml. Each crossing pairs a transistor corner with passives of the other side: ss_hot (ss, 125 C, 1.14 V, 3.0 V, bcs), ff_cold (ff, -55 C, 1.26 V, 3.6 V, wcs), ff_hot_low (ff, 125 C, 1.14 V, 3.0 V, wcs) and ss_cold_high (ss, -55 C, 1.14 V, 3.6 V, bcs). `signoff sim` takes no fewer than two samples, so the model part runs two seeds. `make -k mismatch-30` runs the model and trimdac benches with 30 fixed seeds at tt and prints the offset sigma and largest offset, the worst residual and the worst step.
 
-The crossings below come from `make -k crossings` on the drawn core (extracted layout) as it was before the trim DAC's reference and sense arrays became one device each, and the trim seeds from the trim bench, which the model bench has since replaced. They have not been rerun on the present core.
+The crossings below come from `make -k crossings` on the drawn core (extracted layout), the core as committed with this README, when the trim seeds still came from the trim bench, which the model bench has since replaced. The model bench has not been run at the crossings.
 
 | Crossing | trimdac step, range | bias start-up, ok threshold | bias loop margin | comp | trim, two seeds |
 |---|---|---|---|---|---|
@@ -161,16 +161,16 @@ The crossings below come from `make -k crossings` on the drawn core (extracted l
 
 The enable delay follows the bias current and the ramp capacitor, so the wcs passives lengthen it. At ff_cold and ff_hot_low it exceeds the 65 ns that the conversion budget allows, and at ff_hot_low ten decisions of about 100 ns each would no longer fit in the 1 us conversion period. Neither crossing is a signoff corner, and the converter was not simulated there.
 
-`make -k mismatch-30-trimdac` was run on the present core (extracted layout) at tt. The offset and residual rows below come from `make -k mismatch-30` on the core before the merge, when the trim bench still measured them, and have not been rerun with the model bench.
+`make -k mismatch-30` was run on the drawn core (extracted layout), the core as committed with this README, at tt, when its offset and residual rows still came from the trim bench. It has not been rerun with the model bench.
 
 | Figure over 30 seeds | Value |
 |---|---|
-| largest trim step, worst | 0.483 mV (sample 4), against 0.6 mV (0.460 mV, sample 22, before the merge) |
-| largest trim step, mean and sigma | 0.426 mV, 0.018 mV |
-| offset before trim, sigma (core before the merge, trim bench) | 1.96 mV |
-| offset before trim, largest (core before the merge, trim bench) | 4.51 mV (sample 7) |
-| residual after trim, worst (core before the merge, trim bench) | 0.44 mV (sample 28), against 0.8 mV |
-| search votes taken with both rails high (core before the merge, trim bench) | 0 in every seed |
+| offset before trim, sigma | 1.96 mV |
+| offset before trim, largest | 4.51 mV (sample 7) |
+| residual after trim, worst | 0.44 mV (sample 28), against 0.8 mV |
+| search votes taken with both rails high | 0 in every seed |
+| largest trim step, worst | 0.460 mV (sample 22), against 0.6 mV |
+| largest trim step, mean and sigma | 0.426 mV, 0.016 mV |
 
 ## Open items
 

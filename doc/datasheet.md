@@ -108,4 +108,4 @@ The plots are drawn by doc/plots.py from the runs named in each title and below 
 | ![spectrum](plots/spectrum.png) | spectrum of the model's -1 dBFS sine, tt, first seed |
 | ![delay](plots/delay.png) | comparator delay from go to the decided rail against overdrive, from the model bench's block run, extracted core |
 | ![trim DAC](plots/trimdac.png) | decision point at every trim code, from the model bench's block run, extracted core |
-| ![layout](core_layout.png) | layout of the core, 140.5 um by 619.2 um |
+| ![layout](core_layout.png) | layout of the core, 144.5 um by 648.0 um |

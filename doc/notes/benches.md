@@ -102,7 +102,7 @@ Every run here is a hand rerun of a signoff run folder (`rusage all` added after
 | sg13g2_buf_2 | 21 | 4 | |
 | lsdown | 3 | 4 | |
 
-That is 1251 MOS in all, 41% of them in the core. The cap_cmim add a node each behind their 55 mohm series resistor, which is why the matrix has 11257 equations. Since then the trim DAC's 112 reference units and 8 sense units have become one device each (doc/notes/core.md), so the extracted core has 449 devices instead of 569 and 395 MOS instead of 515, and an adc run evaluates 1131 MOS.
+That is 1251 MOS in all, 41% of them in the core. The cap_cmim add a node each behind their 55 mohm series resistor, which is why the matrix has 11257 equations.
 
 | Run | Equations | Time points accepted, rejected | Newton iterations | Analysis CPU | Load, factor, solve |
 |---|---|---|---|---|---|
@@ -131,3 +131,10 @@ Slower engine edges change nothing, because the kit buffer restores a fast edge 
 The 2 ns maximum step was then run whole. The adc finished at tt, ss_cold and ff_hot with every code error 0 LSB, first codes of 6.279, 6.236 and 6.348 us and power of 366.8, 312.4 and 431.3 uW, against 0 LSB, 6.280, 6.24 and 6.35 us and 366.6, 312 and 431 uW at 0.5 ns. ripple gave a quiet code of 512 and a shift of 0 LSB at all three corners, as before. trim_ramp gave residuals of 0.2003, 0.2002 and 0.3604 mV and waits of 1.371, 1.238 and 1.438 us after ok at tt, ss_cold and ff_hot, against 0.20, 0.20 and 0.36 mV and 1.37, 1.24 and 1.44 us. The adc run at tt took 2679 s of CPU against 3412 s: 34% fewer points, but 18% fewer iterations, because the rejected points did not fall. The adc, ripple and trim_ramp benches now hold the step to 2 ns.
 
 The model bench's decks keep their steps. With a 2 ns step in the delay deck the bisection's decision point at tt sample 1 moved from +0.085 to +0.145 mV about the DC trip point, so the model's code moved from 63 to 62 and the agreement from 0 to 0.36 mV. The transient decision point therefore depends on the step by about 0.06 mV, which is as large as the search-context shift of the ff_hot sample 2 agreement miss, and the search (0.5 ns) and the bisection (0.25 ns) do not share a step. With a 2 ns step in the search the codes of tt samples 1 and 2 did not move (63 and 55), but the search decides at the same small overdrives, so it keeps its 0.5 ns.
+
+## Merged trim DAC arrays exposed two model bench failures
+
+The trim DAC's 112 reference units and 8 sense units set no step of their own, so each group was drawn as one PMOS of L 20 um with a single finger (Magic extracts every finger as a device of its own). A wide channel carries less current per um than the 0.4 um units (0.78, 0.66 and 0.88 of it at 44.8 um at tt, ss_cold and ff_hot, in a nominal DC deck that was not kept), so the reference was made 57.6 um wide to keep the unit current at tt. The binary units and the segments stayed units: drawn as one device each, a segment carried about 6.3 units and the smallest step of each of 30 tt seeds fell to 0.13 to 0.22 mV (schematic). The extracted core went from 569 to 449 devices, signoff/core.toml passed once a trim riser was moved two pitches away from lata (the first cut gave core_delay 25.08 ns at ff_hot through 3.5 fF of coupling), and `make mismatch-30-trimdac` gave a worst step of 0.483 mV (sample 4) with a mean of 0.426 mV.
+
+Magic numbers the devices of the new core differently, so every seed's mismatch falls on other devices. The model bench at tt, ss_cold and ff_hot (`signoff sim signoff/pipsar.toml model --corner tt,ss_cold,ff_hot --samples 5`) then failed at three seeds. At tt sample 5 the delay deck's operating point failed ('timestep too small' in a diode-connected npn13G2), which a 1 Tohm rshunt cured in a rerun of the operating point alone. At ff_hot samples 2 and 4 every bisection decision took one rail, because the decision point lay more than 2.56 mV, the bisection's range, below the DC trip point: the output latch's offset, divided by a gain of about 25 to the third stage, gave shifts of -1.18, +1.55 and -1.36 mV at the other three ff_hot seeds and 0.33 mV in the nominal ff_hot run. Every other run of the model bench agreed exactly (agreement 0 mV). The bisection needs a wider range, for example a first step of 5.12 mV with two more cycles for the same resolution, before the merged core can go in, so the merge was taken out again and the core is drawn as before.
+
