@@ -25,9 +25,9 @@ Every transistor figure below comes from the drawn core's extracted netlist with
 | first valid code after enable | at most 10 us | 6.28 | 6.24 | 6.35 |
 | power from both rails at 1 MS/s | at most 400 uW | 367 (296 simulated plus the 71 uW engine allowance; vref 9.2 uW beside it) | 312 | 431 |
 | mid-scale code shift under 20 mVpp, 10 MHz ripple | at most 1 LSB | 0 | 0 | 0 |
-| residual offset after trim, largest of 5 seeds | at most 0.8 mV | 0.36 (0.04 to 0.36) | 0.36 (0.04 to 0.36) | 0.52 (0.04 to 0.52) |
-| offset before trim at code 64, 5 seeds (reported only) | | -2.2 to 0.2 | -2.3 to 0.1 | -4.4 to 5.2 |
-| trim search votes with both rails high | 0 (the project's own row) | 0 | 0 | 0 |
+| residual offset after trim, largest of 5 seeds (trim bench, see below) | at most 0.8 mV | 0.36 (0.04 to 0.36) | 0.36 (0.04 to 0.36) | 0.52 (0.04 to 0.52) |
+| offset before trim at code 64, 5 seeds (reported only, trim bench, see below) | | -2.2 to 0.2 | -2.3 to 0.1 | -4.4 to 5.2 |
+| trim search votes with both rails high (trim bench, see below) | 0 (the project's own row) | 0 | 0 | 0 |
 | residual offset after a search during a 10 us vdda ramp | at most 0.8 mV (the project's own row) | 0.20 | 0.20 | 0.36 |
 | time from ok to the search start during that ramp | at least 0 (the project's own row) | 1.37 us | 1.24 us | 1.44 us |
 | comparator delay at 0.8 mV (delay_ns, to the third stage's crossing) | at most 25 ns | 22.0 | 23.9 | 22.7 |
@@ -52,7 +52,7 @@ Every transistor figure below comes from the drawn core's extracted netlist with
 | flow: routing and design-rule violations, worst slack slow and fast with a 5% derate | 0, at least 0 ns | 0, 0.106 ns (fast hold; capture setup 1.11 ns slow, 0.49 ns fast) | | |
 | drawn core: DRC errors, LVS, delay at 0.8 mV (signoff/core.toml) | 0, match, at most 25 ns | 0, match, 22.0 | 23.9 | 22.8 |
 
-delay_ns runs from the input step to the crossing of the third stage's outputs thp and thn. The output latch then decides once the enable delay ends, and resolve_ns is the time from rdy to the winning output at half vdda. The adc, ripple and trim_ramp runs start from a 50 ns supply ramp with no operating point and hold their time step to 2 ns, which lets every run finish at every corner, and the model bench's search and bisection hold theirs to 0.5 and 0.25 ns (doc/notes/benches.md). The residual after trim is the decision point, found by the model bench's bisection of real decisions, at the code that the engine's search finds on the transistors, and the offset before trim is the DC trip point at code 64 shifted by the output latch's offset that the same bisection finds at the found code. Every steering pair of the trim DAC switches both sides, from the two outputs of the trim bit's lsup, so a unit's drain keeps its level whichever latch node takes its current (doc/notes/core.md). The bias bench puts the vdda threshold of ok at 2.63, 2.73 and 2.48 V at tt, ss_cold and ff_hot.
+delay_ns runs from the input step to the crossing of the third stage's outputs thp and thn. The output latch then decides once the enable delay ends, and resolve_ns is the time from rdy to the winning output at half vdda. The rows of the residual, the offset before trim and the two-rail votes came from the trim bench in that run. They now read the model bench, whose search is the same engine search on the same circuit, and whose residual is the bisected decision point at the found code rather than the midpoint of two ramp decisions 0.16 mV apart. Its figures at every seed are not in this table yet; in a hand run at tt (`signoff sim signoff/pipsar.toml model --corner tt --samples 2`) seeds 1 and 2 gave residuals of 0.038 and 0.131 mV, offsets of 0.34 and 3.40 mV and no two-rail vote among 21 votes. The adc, ripple and trim_ramp runs start from a 50 ns supply ramp with no operating point and hold their time step to 2 ns, which lets every run finish at every corner, and the model bench's search and bisection hold theirs to 0.5 and 0.25 ns (doc/notes/benches.md). The residual after trim is the decision point, found by the model bench's bisection of real decisions, at the code that the engine's search finds on the transistors, and the offset before trim is the DC trip point at code 64 shifted by the output latch's offset that the same bisection finds at the found code. Every steering pair of the trim DAC switches both sides, from the two outputs of the trim bit's lsup, so a unit's drain keeps its level whichever latch node takes its current (doc/notes/core.md). The bias bench puts the vdda threshold of ok at 2.63, 2.73 and 2.48 V at tt, ss_cold and ff_hot.
 
 The adc bench adds 71 uW for the engine, which draws nothing in ngspice: the flow's report_power gives 70.5 uW at 1 MS/s at the typical corner (vectorless, with each comparator rail toggling 11 times a microsecond), above the plan's 20 uW, so the allowance was raised to it. The same 71 uW is in the ss_cold and ff_hot power, where the flow was not asked for the engine's power. The figure of merit uses each corner's adc power and the worst seed's ENOB. The flow gives the engine 4621 um2 of standard cells.
 
@@ -126,7 +126,7 @@ Each row of the specification is printed by one bench. Every bench takes its sup
 | logic | benches/logic.py, tests/logic/ | the engine inside the model in Verilator, a self-checking bench of calibrations, conversions, en, rst_n and ok dropped mid-way and the ready and code timing, then the reset test in Icarus | failures, reset_unknowns | 24 seconds |
 | flow | flow/flow.py | the kit's OpenROAD-flow-scripts flow on sar_engine through routing, then OpenSTA on the routed design at the slow and the fast corner alone with a 5% derate, and report_power at the typical corner | violations, worst_slack_ns, capture_setup_slack_ns, area_um2, power_uw | 62 seconds |
 
-The trim, trimdac and model benches run five fixed mismatch seeds at each corner besides, for trimdac at every corner and for model at tt, the nominal run, and every other bench one run at each corner (polarity at tt only). The times in the table are the wall times of each run in the CI run that made the results above, each ngspice on one thread with up to eight runs sharing the eight cores. The whole .ci/run took 89 minutes; in the CI run before it, of the same benches (92 minutes), the runs added up to about 606 minutes (each ngspice on one thread, so this is close to their CPU time). Both stand against the plan's 30 minutes and 200 CPU-minutes, because the adc and ripple runs hold their step to 0.5 ns and every speed-up tried made runs stop (doc/notes/benches.md), and the model bench's transistor search and bisection take 6 to 14 minutes a seed. This budget is not met and stands in `signoff/pending`; on a machine with two cores CI would exceed its 120-minute limit. signoff/pipsar.toml doubles every time-out (patience = 2) so that a converter run beside the others is not cut off. The planted faults rerun the polarity bench, one nominal model run at tt and the logic bench, 7 minutes in all.
+The trimdac and model benches run five fixed mismatch seeds at each corner besides, for trimdac at every corner and for model at tt, the nominal run, and every other bench one run at each corner (polarity at tt only). The times in the table are the wall times of each run in the CI run that made the results above, each ngspice on one thread with up to eight runs sharing the eight cores, when the trim bench still ran fifteen seeds of 10 to 11 minutes and the adc, ripple and trim_ramp runs held their step to 0.5 ns. That .ci/run took 89 minutes; in the CI run before it, of the same benches (92 minutes), the runs added up to about 606 minutes (each ngspice on one thread, so this is close to their CPU time). Since then the trim bench is gone, its search figures come from the model bench's own search, and the adc, ripple and trim_ramp runs hold their step to 2 ns, which cut the CPU time of an adc run at tt from 3412 to 2679 s in hand reruns on a loaded machine (doc/notes/benches.md). In hand runs on a loaded machine the model bench took 9 to 12 minutes a seed, nearly all of it in its search (about 300 s of CPU) and its bisection (about 450 s), and a ripple run at tt 31 minutes. The budget of 30 minutes and 200 CPU-minutes is still far off, and stands in `signoff/pending`; on a machine with two cores CI would still exceed its 120-minute limit. signoff/pipsar.toml doubles every time-out (patience = 2) so that a converter run beside the others is not cut off. The planted faults rerun the polarity bench, one nominal model run at tt and the logic bench.
 
 ## Layout
 

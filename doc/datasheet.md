@@ -53,7 +53,7 @@ The rows of the specification and their figures follow. Transistor figures come 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
 | Codes of eight DC inputs across ±0.75 V after calibration, error | at most ±2 LSB | 0 | 0 | 0 | extracted core, adc bench |
-| Residual offset after trim at the code the search finds, 5 seeds | at most 0.8 mV | 0.36 (0.04 to 0.36) | 0.36 (0.04 to 0.36) | 0.52 (0.04 to 0.52) | extracted core, trim bench |
+| Residual offset after trim at the code the search finds, 5 seeds | at most 0.8 mV | 0.36 (0.04 to 0.36) | 0.36 (0.04 to 0.36) | 0.52 (0.04 to 0.52) | extracted core, trim bench (the model bench since) |
 | Residual offset after trim, stretch | at most 0.4 mV | met | met | missed by one seed (0.52) | extracted core, trim bench |
 | Offset before trim at code 64, 5 seeds | reported | -2.2 to 0.2 mV | -2.3 to 0.1 mV | -4.4 to 5.2 mV | extracted core, trim bench |
 | Calibration finished and first valid code, from enable | at most 10 us | 6.28 | 6.24 | 6.35 | extracted core, adc bench |
@@ -80,7 +80,7 @@ The model is the real-number SystemVerilog model in model/ run in Verilator, wit
 
 - Model agreement at ff_hot seed 2: 0.455 mV against 0.4 mV. The transistors' search drops code 56 with three unanimous cmp_n votes, while a bisection of real decisions at code 56 keeps it by 0.045 mV. Rerun by hand with offsets at its input, the search puts the decision point of code 56 near +0.1 mV; a shorter reset, a primed previous decision and the time since power-up move the bisection only to -0.010 mV (doc/notes/benches.md, fifth attempt). The model has no term for this shift of about 0.1 mV inside the search. The other 14 runs agree exactly, and the residual at the transistors' code (0.49 mV) meets the residual row.
 - Stretch residual after trim (0.4 mV): missed by one ff_hot seed at 0.52 mV.
-- CI time: 89 minutes in the run that made these figures, and about 606 run-minutes in the CI run before it, of the same benches, against 30 minutes and 200 CPU-minutes.
+- CI time: 89 minutes in the run that made these figures, and about 606 run-minutes in the CI run before it, of the same benches, against 30 minutes and 200 CPU-minutes. The trim bench has since been dropped and the converter benches hold their step to 2 ns instead of 0.5 ns, which saves about a fifth of an adc run's CPU time, but the budget remains far off.
 - At two crossings outside the signoff corners, ff_cold (ff, -55 C, 1.26 V, 3.6 V) and ff_hot_low (ff, 125 C, 1.14 V, 3.0 V), both with wcs passives, the enable delay exceeds 65 ns, and at ff_hot_low ten decisions no longer fit in 1 us. The README lists the crossings.
 
 ## Logic and flow
