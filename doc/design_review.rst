@@ -110,9 +110,11 @@ with ``signoff sim signoff/pipsar.toml comp --corner CORNER`` or as part of
    * - B5
      - CI time over the CPU limit.
      - moderate
-     - Not met. An adc run takes 42 to 44 minutes beside the other benches,
-       a ripple run 32 to 34 and a trim run 9 to 11, and CI took 67 minutes
-       on 8 cores, with about 460 minutes of simulation runs. The speed-ups
+     - Not met. An adc run took 42 to 44 minutes beside the other benches
+       and a ripple run 32 to 34, and CI took 89 minutes on 8 cores. The
+       trim bench is dropped, since the model bench runs the same search,
+       and the converter benches hold their step to 2 ns instead of 0.5 ns,
+       which saves about a fifth of an adc run's CPU time. The speed-ups
        tried are in doc/notes/benches.md. Each bench's run time is in the
        README.
      - CI run time
