@@ -126,7 +126,7 @@ Each row of the specification is printed by one bench. Every bench takes its sup
 | logic | benches/logic.py, tests/logic/ | the engine inside the model in Verilator, a self-checking bench of calibrations, conversions, en, rst_n and ok dropped mid-way and the ready and code timing, then the reset test in Icarus | failures, reset_unknowns | 24 seconds |
 | flow | flow/flow.py | the kit's OpenROAD-flow-scripts flow on sar_engine through routing, then OpenSTA on the routed design at the slow and the fast corner alone with a 5% derate, and report_power at the typical corner | violations, worst_slack_ns, capture_setup_slack_ns, area_um2, power_uw | 62 seconds |
 
-The trimdac and model benches run five fixed mismatch seeds at each corner besides, for trimdac at every corner and for model at tt, the nominal run, and every other bench one run at each corner (polarity at tt only). The times in the table are the wall times of each run in the CI run that made the results above, each ngspice on one thread with up to eight runs sharing the eight cores, when the trim bench still ran fifteen seeds of 10 to 11 minutes and the adc, ripple and trim_ramp runs held their step to 0.5 ns. That .ci/run took 89 minutes; in the CI run before it, of the same benches (92 minutes), the runs added up to about 606 minutes (each ngspice on one thread, so this is close to their CPU time). Since then the trim bench is gone, its search figures come from the model bench's own search, and the adc, ripple and trim_ramp runs hold their step to 2 ns, which cut the CPU time of an adc run at tt from 3412 to 2679 s in hand reruns on a loaded machine (doc/notes/benches.md). In hand runs on a loaded machine the model bench took 9 to 12 minutes a seed, nearly all of it in its search (about 300 s of CPU) and its bisection (about 450 s), and a ripple run at tt 31 minutes. The budget of 30 minutes and 200 CPU-minutes is still far off, and stands in `signoff/pending`; on a machine with two cores CI would still exceed its 120-minute limit. signoff/pipsar.toml doubles every time-out (patience = 2) so that a converter run beside the others is not cut off. The planted faults rerun the polarity bench, one nominal model run at tt and the logic bench.
+The trimdac and model benches run five fixed mismatch seeds at each corner besides, for trimdac at every corner and for model at tt, the nominal run, and every other bench one run at each corner (polarity at tt only). The times in the table are the wall times of each run in the CI run that made the results above, each ngspice on one thread with up to eight runs sharing the eight cores, when the trim bench still ran fifteen seeds of 10 to 11 minutes and the adc, ripple and trim_ramp runs held their step to 0.5 ns. That .ci/run took 89 minutes; in the CI run before it, of the same benches (92 minutes), the runs added up to about 606 minutes (each ngspice on one thread, so this is close to their CPU time). Since then the trim bench is gone, its search figures come from the model bench's own search, and the adc, ripple and trim_ramp runs hold their step to 2 ns, which cut the CPU time of an adc run at tt from 3412 to 2679 s in hand reruns on a loaded machine (doc/notes/benches.md). In hand runs on a loaded machine the model bench took 9 to 12 minutes a seed, nearly all of it in its search (about 300 s of CPU) and its bisection (about 450 s), and a ripple run at tt 31 minutes. In a fresh-clone .ci/run of these changes, with the three adc and three ripple runs and two model runs started together on the eight cores, the ripple runs at tt and ff_hot took 42 minutes (quiet code 512, shift 0 LSB, as before), the adc runs were still running after 53 minutes, and the model seeds took 15 to 19 minutes; that run had not ended when this was written, so its total is not given. The budget of 30 minutes and 200 CPU-minutes is still far off, and stands in `signoff/pending`; on a machine with two cores CI would still exceed its 120-minute limit. signoff/pipsar.toml doubles every time-out (patience = 2) so that a converter run beside the others is not cut off. The planted faults rerun the polarity bench, one nominal model run at tt and the logic bench.
 
 ## Layout
 
