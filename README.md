@@ -46,7 +46,7 @@ Every transistor figure below comes from the drawn core's extracted netlist with
 | model SNDR, -1 dBFS sine, worst of 5 seeds (model) | at least 56 dB (stretch 59 dB) | 60.53 (60.53 to 60.62) | 60.66 (60.66 to 60.78) | 60.06 (60.06 to 60.18) |
 | model ENOB, worst of 5 seeds (model) | | 9.76 | 9.78 | 9.69 |
 | Walden figure of merit, P / (2^ENOB fs), with the adc bench's power (model ENOB) | | 422 fJ/step | 354 fJ/step | 524 fJ/step |
-| model SNDR with nominal devices (the project's own row, for the planted cdac fault) | at least 56 dB | 60.61 dB | | |
+| model SNDR with the cdac's nominal capacitances and the budgeted comparator (the project's own row, for the planted cdac fault; cdac bench, hand run `signoff sim signoff/pipsar.toml cdac --corner tt`) | at least 56 dB | 60.95 dB | | |
 | residual after trim, model against transistors, each at its own code, largest of 5 seeds | at most 0.4 mV | 0 (0 in every seed) | 0 (0 in every seed) | 0.455, not met (0 in the other four seeds) |
 | logic bench failures, reset test unknown outputs | 0, 0 | 0 failures in 22890 checks, 0 unknown bits | | |
 | flow: routing and design-rule violations, worst slack slow and fast with a 5% derate | 0, at least 0 ns | 0, 0.106 ns (fast hold; capture setup 1.11 ns slow, 0.49 ns fast) | | |
@@ -58,7 +58,7 @@ The adc bench adds 71 uW for the engine, which draws nothing in ngspice: the flo
 
 The model's noise is an estimate from .noise (0.125, 0.085 and 0.19 mV rms at tt, ss_cold and ff_hot), because ngspice has no periodic noise analysis and its transient has no device noise. The model's trim table is the DC trip point of every code from the trimdac walk, shifted by the output latch's own offset, which the bench bisects with ten real decisions at the code the transistors found and at the next one up (doc/notes/benches.md). The model's search for the agreement runs without noise, as the transistors' does. In ff_hot seed 2 the transistors' search drops code 56 after three unanimous votes, where the bisection of real decisions at that code keeps it by 0.045 mV. Rerun by hand with offsets at its input, the search puts that decision point near +0.1 mV, and a shorter reset, a primed previous decision and the time since power-up explain only about a third of the difference (doc/notes/benches.md). The model has no term for it, the agreement there is 0.455 mV against 0.4 mV, and the row stands in signoff/pending.
 
-The planted faults are each caught by their rows: the comparator's inputs swapped by input_polarity (polarity_errors 4), a block of 64 unit capacitors lost from the P half of bit 8 by sndr_nominal (the model's SNDR falls to 27.6 dB), the first two votes of each trim bit written to one slot by logic_bench (36 failures), and the vias of the core's substrate and well ties left out by the core's LVS.
+The planted faults are each caught by their rows: the comparator's inputs swapped by input_polarity (polarity_errors 4), a block of 64 unit capacitors lost from the P half of bit 8 by sndr_nominal (the cdac bench's SNDR falls to 27.6 dB in a hand run of the patched copy, as the whole model bench's did), the first two votes of each trim bit written to one slot by logic_bench (36 failures), and the vias of the core's substrate and well ties left out by the core's LVS.
 
 ## Getting started
 
@@ -123,10 +123,11 @@ Each row of the specification is printed by one bench. Every bench takes its sup
 | bias_loop | benches/bias_loop.py | bias core with its loop opened at the gate of xm2 (found by its nets in the drawn core), voltage and current injection (Middlebrook), 1 Hz to 100 GHz | phase_margin_deg, unity_gain_mhz, loop_gain_db | 8 to 19 seconds |
 | bias | benches/bias.sp | power-up from pd, and a 10 us ramp of vdda | startup_us, ok_vdda_v | 2 seconds |
 | model | benches/model.py with its decks in benches/model/, model/ | at each corner and seed: the trim DAC's DC trip point at every code (trip.sp, the trimdac walk), the cdac unit capacitances (caps.sp), the comparator's input-referred noise from .noise and its input capacitance (noise.sp), the engine's trim search on the transistor core with the core's level shifters, both inputs from vcm through the top-plate switch and loaded by 6.3 pF (search.sp), the decision point by a bisection of ten real decisions at the found code and the next one up and the delay at eight overdrives (delay.sp); then the real-number model on these parameters, its own search and a -1 dBFS coherent sine of 8192 conversions | sndr_db, agreement_mv, transistor_residual_mv, model_residual_mv, offset_mv (decision point at code 64), two_rail_votes (search votes taken while both rails were high), enob, model_code, transistor_code, noise_mv, latch_shift_mv, delay_ns | 6 to 14 minutes |
+| cdac | benches/cdac_sndr.py with the model bench's caps.sp, model/ | the cdac unit capacitances at the corner (caps.sp), then the real-number model on them with the comparator that the architecture budgets (no offset, the 0.42 mV trim step, no noise, every decision within a 50 ns enable delay, 140 fF on each top plate) converting the model bench's -1 dBFS sine; the short run behind the planted cdac fault | sndr_db, enob, model_code | 18 seconds alone |
 | logic | benches/logic.py, tests/logic/ | the engine inside the model in Verilator, a self-checking bench of calibrations, conversions, en, rst_n and ok dropped mid-way and the ready and code timing, then the reset test in Icarus | failures, reset_unknowns | 24 seconds |
 | flow | flow/flow.py | the kit's OpenROAD-flow-scripts flow on sar_engine through routing, then OpenSTA on the routed design at the slow and the fast corner alone with a 5% derate, and report_power at the typical corner | violations, worst_slack_ns, capture_setup_slack_ns, area_um2, power_uw | 62 seconds |
 
-The trimdac and model benches run five fixed mismatch seeds at each corner besides, for trimdac at every corner and for model at tt, the nominal run, and every other bench one run at each corner (polarity at tt only). The times in the table are the wall times of each run in the CI run that made the results above, each ngspice on one thread with up to eight runs sharing the eight cores, when the trim bench still ran fifteen seeds of 10 to 11 minutes and the adc, ripple and trim_ramp runs held their step to 0.5 ns. That .ci/run took 89 minutes; in the CI run before it, of the same benches (92 minutes), the runs added up to about 606 minutes (each ngspice on one thread, so this is close to their CPU time). Since then the trim bench is gone, its search figures come from the model bench's own search, and the adc, ripple and trim_ramp runs hold their step to 2 ns, which cut the CPU time of an adc run at tt from 3412 to 2679 s in hand reruns on a loaded machine (doc/notes/benches.md). In hand runs on a loaded machine the model bench took 9 to 12 minutes a seed, nearly all of it in its search (about 300 s of CPU) and its bisection (about 450 s), and a ripple run at tt 31 minutes. In a fresh-clone .ci/run of these changes, with the three adc and three ripple runs and two model runs started together on the eight cores, the ripple runs at tt and ff_hot took 42 minutes (quiet code 512, shift 0 LSB, as before), the adc runs were still running after 53 minutes, and the model seeds took 15 to 19 minutes; that run had not ended when this was written, so its total is not given. The budget of 30 minutes and 200 CPU-minutes is still far off, and stands in `signoff/pending`; on a machine with two cores CI would still exceed its 120-minute limit. signoff/pipsar.toml doubles every time-out (patience = 2) so that a converter run beside the others is not cut off. The planted faults rerun the polarity bench, one nominal model run at tt and the logic bench.
+The trimdac and model benches run five fixed mismatch seeds at each corner besides, for trimdac at every corner, the nominal run, and every other bench one run at each corner (polarity at tt only). The times in the table are the wall times of each run in the CI run that made the results above, each ngspice on one thread with up to eight runs sharing the eight cores, when the trim bench still ran fifteen seeds of 10 to 11 minutes and the adc, ripple and trim_ramp runs held their step to 0.5 ns. That .ci/run took 89 minutes; in the CI run before it, of the same benches (92 minutes), the runs added up to about 606 minutes (each ngspice on one thread, so this is close to their CPU time). Since then the trim bench is gone, its search figures come from the model bench's own search, and the adc, ripple and trim_ramp runs hold their step to 2 ns, which cut the CPU time of an adc run at tt from 3412 to 2679 s in hand reruns on a loaded machine (doc/notes/benches.md). In hand runs on a loaded machine the model bench took 9 to 12 minutes a seed, nearly all of it in its search (about 300 s of CPU) and its bisection (about 450 s), and a ripple run at tt 31 minutes. In a fresh-clone .ci/run of these changes, with the three adc and three ripple runs and two model runs started together on the eight cores, the ripple runs at tt and ff_hot took 42 minutes (quiet code 512, shift 0 LSB, as before), the adc runs were still running after 53 minutes, and the model seeds took 15 to 19 minutes; that run had not ended when this was written, so its total is not given. The budget of 30 minutes and 200 CPU-minutes is still far off, and stands in `signoff/pending`; on a machine with two cores CI would still exceed its 120-minute limit. signoff/pipsar.toml doubles every time-out (patience = 2) so that a converter run beside the others is not cut off. The planted faults rerun the polarity bench, the cdac bench at tt and the logic bench. Until sndr_nominal read the cdac bench, it read a nominal model bench run at tt, the only model run that no other row needed, and it ran again for the cdac fault (about 620 s of CPU each time in a hand run at tt).
 
 ## Layout
 
