@@ -110,13 +110,18 @@ with ``signoff sim signoff/pipsar.toml comp --corner CORNER`` or as part of
    * - B5
      - CI time over the CPU limit.
      - moderate
-     - Not met. An adc run took 42 to 44 minutes beside the other benches
-       and a ripple run 32 to 34, and CI took 89 minutes on 8 cores. The
-       trim bench is dropped, since the model bench runs the same search,
-       and the converter benches hold their step to 2 ns instead of 0.5 ns,
-       which saves about a fifth of an adc run's CPU time. The speed-ups
-       tried are in doc/notes/benches.md. Each bench's run time is in the
-       README.
+     - Not met. A fresh-clone CI run took 63.7 minutes and about 470
+       run-minutes on 8 cores (89 minutes and about 606 run-minutes
+       before), with adc runs of 37 to 39 minutes and ripple runs of 30 to
+       31 beside the other benches. The trim bench is dropped, since the
+       model bench runs the same search; the converter benches hold their
+       step to 2 ns instead of 0.5 ns, which saves about a fifth of an adc
+       run's CPU time; sndr_nominal reads a cdac bench of 16 s in place of
+       a whole nominal model run; and CI runs the core's and the
+       converter's configurations together. The model decks keep their
+       steps, because longer ones moved the residual and the search's code
+       at ff_hot. The speed-ups tried are in doc/notes/benches.md. Each
+       bench's run time is in the README.
      - CI run time
    * - S1
      - Calibration can run on a half-risen vdda, and the wrong code stays.
@@ -152,7 +157,9 @@ with ``signoff sim signoff/pipsar.toml comp --corner CORNER`` or as part of
        0.455 mV, because inside the search the decision point of code 56
        lies about 0.1 mV above the bisection's (a shorter reset, a primed
        previous decision and the power-up timing explain about a third of
-       it), and is listed in signoff/pending
+       it; halving the step of the search and of the bisection leaves the
+       search at code 55 and the bisection keeping code 56 by 0.015 mV,
+       so the step is not the cause), and is listed in signoff/pending
    * - S4
      - The width of ready was undefined, so logic sampling on the next clk
        edge could miss it.

@@ -17,7 +17,7 @@ pipsar is a 10-bit, 1 MS/s asynchronous successive-approximation ADC macro for I
 
 ## Results
 
-Every transistor figure below comes from the drawn core's extracted netlist with the cdac, level shifters and engine around it, simulated by `signoff run signoff/pipsar.toml` and `signoff run signoff/core.toml` as `.ci/run` calls them, in a run on a fresh clone of commit "Add the model, logic and flow benches to sign-off with the planted MSB-group fault, the datasheet with its plots, and the results". The model figures come from the model bench in the same run, on parameters that it measured on the extracted core at the same corner and seed. doc/datasheet.md gives the same figures with plots.
+Every transistor figure below comes from the drawn core's extracted netlist with the cdac, level shifters and engine around it, simulated by `signoff run signoff/pipsar.toml` and `signoff run signoff/core.toml` as `.ci/run` calls them, in a run on a fresh clone of commit "Read sndr_nominal from a cdac bench of about a minute, the cdac's capacitances in the model with the budgeted comparator, in place of a whole nominal model bench run". The model figures come from the model bench in the same run, on parameters that it measured on the extracted core at the same corner and seed. doc/datasheet.md gives the same figures with plots.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -25,9 +25,9 @@ Every transistor figure below comes from the drawn core's extracted netlist with
 | first valid code after enable | at most 10 us | 6.28 | 6.24 | 6.35 |
 | power from both rails at 1 MS/s | at most 400 uW | 367 (296 simulated plus the 71 uW engine allowance; vref 9.2 uW beside it) | 312 | 431 |
 | mid-scale code shift under 20 mVpp, 10 MHz ripple | at most 1 LSB | 0 | 0 | 0 |
-| residual offset after trim, largest of 5 seeds (trim bench, see below) | at most 0.8 mV | 0.36 (0.04 to 0.36) | 0.36 (0.04 to 0.36) | 0.52 (0.04 to 0.52) |
-| offset before trim at code 64, 5 seeds (reported only, trim bench, see below) | | -2.2 to 0.2 | -2.3 to 0.1 | -4.4 to 5.2 |
-| trim search votes with both rails high (trim bench, see below) | 0 (the project's own row) | 0 | 0 | 0 |
+| residual offset after trim, largest of 5 seeds (model bench: the bisected decision point at the code of the transistors' search) | at most 0.8 mV (stretch 0.4 mV) | 0.35 (0.04 to 0.35) | 0.28 (0.14 to 0.28) | 0.50 (0.13 to 0.50; stretch missed by sample 2) |
+| offset before trim at code 64, 5 seeds (reported only, model bench) | | -0.87 to 3.40 | 0.04 to 2.36 | -3.46 to 3.79 |
+| trim search votes with both rails high (model bench's search) | 0 (the project's own row) | 0 | 0 | 0 |
 | residual offset after a search during a 10 us vdda ramp | at most 0.8 mV (the project's own row) | 0.20 | 0.20 | 0.36 |
 | time from ok to the search start during that ramp | at least 0 (the project's own row) | 1.37 us | 1.24 us | 1.44 us |
 | comparator delay at 0.8 mV (delay_ns, to the third stage's crossing) | at most 25 ns | 22.0 | 23.9 | 22.7 |
@@ -52,11 +52,11 @@ Every transistor figure below comes from the drawn core's extracted netlist with
 | flow: routing and design-rule violations, worst slack slow and fast with a 5% derate | 0, at least 0 ns | 0, 0.106 ns (fast hold; capture setup 1.11 ns slow, 0.49 ns fast) | | |
 | drawn core: DRC errors, LVS, delay at 0.8 mV (signoff/core.toml) | 0, match, at most 25 ns | 0, match, 22.0 | 23.9 | 22.8 |
 
-delay_ns runs from the input step to the crossing of the third stage's outputs thp and thn. The output latch then decides once the enable delay ends, and resolve_ns is the time from rdy to the winning output at half vdda. The rows of the residual, the offset before trim and the two-rail votes came from the trim bench in that run. They now read the model bench, whose search is the same engine search on the same circuit, and whose residual is the bisected decision point at the found code rather than the midpoint of two ramp decisions 0.16 mV apart. Its figures at every seed are not in this table yet; in a hand run at tt (`signoff sim signoff/pipsar.toml model --corner tt --samples 2`) seeds 1 and 2 gave residuals of 0.038 and 0.131 mV, offsets of 0.34 and 3.40 mV and no two-rail vote among 21 votes. The adc, ripple and trim_ramp runs start from a 50 ns supply ramp with no operating point and hold their time step to 2 ns, which lets every run finish at every corner, and the model bench's search and bisection hold theirs to 0.5 and 0.25 ns (doc/notes/benches.md). The residual after trim is the decision point, found by the model bench's bisection of real decisions, at the code that the engine's search finds on the transistors, and the offset before trim is the DC trip point at code 64 shifted by the output latch's offset that the same bisection finds at the found code. Every steering pair of the trim DAC switches both sides, from the two outputs of the trim bit's lsup, so a unit's drain keeps its level whichever latch node takes its current (doc/notes/core.md). The bias bench puts the vdda threshold of ok at 2.63, 2.73 and 2.48 V at tt, ss_cold and ff_hot.
+delay_ns runs from the input step to the crossing of the third stage's outputs thp and thn. The output latch then decides once the enable delay ends, and resolve_ns is the time from rdy to the winning output at half vdda. The rows of the residual, the offset before trim and the two-rail votes read the model bench, whose search is the engine's search on the same circuit, and whose residual is the bisected decision point at the found code. Until the trim bench was dropped they read that bench, which put the residual at the midpoint of two ramp decisions 0.16 mV apart and gave 0.36, 0.36 and 0.52 mV at tt, ss_cold and ff_hot. The adc, ripple and trim_ramp runs start from a 50 ns supply ramp with no operating point and hold their time step to 2 ns, which lets every run finish at every corner, and the model bench's search and bisection hold theirs to 0.5 and 0.25 ns (doc/notes/benches.md). The residual after trim is the decision point, found by the model bench's bisection of real decisions, at the code that the engine's search finds on the transistors, and the offset before trim is the DC trip point at code 64 shifted by the output latch's offset that the same bisection finds at the found code. Every steering pair of the trim DAC switches both sides, from the two outputs of the trim bit's lsup, so a unit's drain keeps its level whichever latch node takes its current (doc/notes/core.md). The bias bench puts the vdda threshold of ok at 2.63, 2.73 and 2.48 V at tt, ss_cold and ff_hot.
 
 The adc bench adds 71 uW for the engine, which draws nothing in ngspice: the flow's report_power gives 70.5 uW at 1 MS/s at the typical corner (vectorless, with each comparator rail toggling 11 times a microsecond), above the plan's 20 uW, so the allowance was raised to it. The same 71 uW is in the ss_cold and ff_hot power, where the flow was not asked for the engine's power. The figure of merit uses each corner's adc power and the worst seed's ENOB. The flow gives the engine 4621 um2 of standard cells.
 
-The model's noise is an estimate from .noise (0.125, 0.085 and 0.19 mV rms at tt, ss_cold and ff_hot), because ngspice has no periodic noise analysis and its transient has no device noise. The model's trim table is the DC trip point of every code from the trimdac walk, shifted by the output latch's own offset, which the bench bisects with ten real decisions at the code the transistors found and at the next one up (doc/notes/benches.md). The model's search for the agreement runs without noise, as the transistors' does. In ff_hot seed 2 the transistors' search drops code 56 after three unanimous votes, where the bisection of real decisions at that code keeps it by 0.045 mV. Rerun by hand with offsets at its input, the search puts that decision point near +0.1 mV, and a shorter reset, a primed previous decision and the time since power-up explain only about a third of the difference (doc/notes/benches.md). The model has no term for it, the agreement there is 0.455 mV against 0.4 mV, and the row stands in signoff/pending.
+The model's noise is an estimate from .noise (0.125, 0.085 and 0.19 mV rms at tt, ss_cold and ff_hot), because ngspice has no periodic noise analysis and its transient has no device noise. The model's trim table is the DC trip point of every code from the trimdac walk, shifted by the output latch's own offset, which the bench bisects with ten real decisions at the code the transistors found and at the next one up (doc/notes/benches.md). The model's search for the agreement runs without noise, as the transistors' does. In ff_hot seed 2 the transistors' search drops code 56 after three unanimous votes, where the bisection of real decisions at that code keeps it by 0.045 mV. Rerun by hand with offsets at its input, the search puts that decision point near +0.1 mV, and a shorter reset, a primed previous decision and the time since power-up explain only about a third of the difference, and hand reruns at half the time step leave the search at code 55 (doc/notes/benches.md). The model has no term for it, the agreement there is 0.455 mV against 0.4 mV, and the row stands in signoff/pending.
 
 The planted faults are each caught by their rows: the comparator's inputs swapped by input_polarity (polarity_errors 4), a block of 64 unit capacitors lost from the P half of bit 8 by sndr_nominal (the cdac bench's SNDR falls to 27.6 dB in a hand run of the patched copy, as the whole model bench's did), the first two votes of each trim bit written to one slot by logic_bench (36 failures), and the vias of the core's substrate and well ties left out by the core's LVS.
 
@@ -114,20 +114,20 @@ Each row of the specification is printed by one bench. Every bench takes its sup
 
 | Bench | Deck | What it runs | Figures | Wall time of one run in CI |
 |---|---|---|---|---|
-| adc | benches/adc.sp, benches/adc_post.py | pipsar_analog with the engine through d_cosim, inputs through 50 ohm, vref behind 10 ohm with 100 nF, a full-scale 490 kHz sine until calibration ends, then the centres of codes 32, 169, 306, 443, 580, 717, 854 and 991 in turn at 1 MS/s | code_error_lsb, first_code_us, power_uw (with the 71 uW engine allowance from vdd added), vref_power_uw | 42 to 44 minutes |
-| ripple | benches/ripple.sp, benches/ripple_post.py | the same converter at the centre of code 512, three conversions on a quiet vdda, then one at each of three phases of a 20 mVpp, 10 MHz square ripple with 2 ns edges | code_shift_lsb, quiet_code | 32 to 33 minutes |
-| trim_ramp | benches/trim_ramp.sp, benches/trim_post.py --ramp | core with level shifters and the engine, both inputs from vcm through the top-plate switch and loaded by 6.3 pF, vdda rising from 0 over 10 us while en is high and clk runs, the engine's search, then one decision every 120 ns while the input ramps up and down at the found code | residual_mv, cal_wait_us (ok rising to cal rising), cal_vdda_v, two_rail_votes | 9 to 10 minutes |
-| polarity | benches/polarity.sp | pipsar_analog with its controls held by sources, one MSB decision after sampling +0.2 V and one after -0.2 V | polarity_errors | 3.2 minutes |
-| comp | benches/comp.sp | core, 400 mV to 0.8 mV steps both ways with a 5 ns en-low pulse, 0 V and 50 uV, a 1.5 ns en-low pulse, a vdda step while en is high, power-up and power-down with an overdrive | delay_ns, resolve_ns, null_leak_v, both_high_v, wrong_decisions, vce_max_v, enable_short_ns | 2 to 5 minutes |
-| trimdac | benches/trimdac.sp | core at DC, trip point at each of the 128 trim codes | step_mv, range_mv | 1 to 2 minutes, five mismatch seeds at each corner besides the nominal run |
-| bias_loop | benches/bias_loop.py | bias core with its loop opened at the gate of xm2 (found by its nets in the drawn core), voltage and current injection (Middlebrook), 1 Hz to 100 GHz | phase_margin_deg, unity_gain_mhz, loop_gain_db | 8 to 19 seconds |
-| bias | benches/bias.sp | power-up from pd, and a 10 us ramp of vdda | startup_us, ok_vdda_v | 2 seconds |
-| model | benches/model.py with its decks in benches/model/, model/ | at each corner and seed: the trim DAC's DC trip point at every code (trip.sp, the trimdac walk), the cdac unit capacitances (caps.sp), the comparator's input-referred noise from .noise and its input capacitance (noise.sp), the engine's trim search on the transistor core with the core's level shifters, both inputs from vcm through the top-plate switch and loaded by 6.3 pF (search.sp), the decision point by a bisection of ten real decisions at the found code and the next one up and the delay at eight overdrives (delay.sp); then the real-number model on these parameters, its own search and a -1 dBFS coherent sine of 8192 conversions | sndr_db, agreement_mv, transistor_residual_mv, model_residual_mv, offset_mv (decision point at code 64), two_rail_votes (search votes taken while both rails were high), enob, model_code, transistor_code, noise_mv, latch_shift_mv, delay_ns | 6 to 14 minutes |
-| cdac | benches/cdac_sndr.py with the model bench's caps.sp, model/ | the cdac unit capacitances at the corner (caps.sp), then the real-number model on them with the comparator that the architecture budgets (no offset, the 0.42 mV trim step, no noise, every decision within a 50 ns enable delay, 140 fF on each top plate) converting the model bench's -1 dBFS sine; the short run behind the planted cdac fault | sndr_db, enob, model_code | 18 seconds alone |
-| logic | benches/logic.py, tests/logic/ | the engine inside the model in Verilator, a self-checking bench of calibrations, conversions, en, rst_n and ok dropped mid-way and the ready and code timing, then the reset test in Icarus | failures, reset_unknowns | 24 seconds |
-| flow | flow/flow.py | the kit's OpenROAD-flow-scripts flow on sar_engine through routing, then OpenSTA on the routed design at the slow and the fast corner alone with a 5% derate, and report_power at the typical corner | violations, worst_slack_ns, capture_setup_slack_ns, area_um2, power_uw | 62 seconds |
+| adc | benches/adc.sp, benches/adc_post.py | pipsar_analog with the engine through d_cosim, inputs through 50 ohm, vref behind 10 ohm with 100 nF, a full-scale 490 kHz sine until calibration ends, then the centres of codes 32, 169, 306, 443, 580, 717, 854 and 991 in turn at 1 MS/s | code_error_lsb, first_code_us, power_uw (with the 71 uW engine allowance from vdd added), vref_power_uw | 37 to 39 minutes |
+| ripple | benches/ripple.sp, benches/ripple_post.py | the same converter at the centre of code 512, three conversions on a quiet vdda, then one at each of three phases of a 20 mVpp, 10 MHz square ripple with 2 ns edges | code_shift_lsb, quiet_code | 30 to 31 minutes |
+| trim_ramp | benches/trim_ramp.sp, benches/trim_post.py --ramp | core with level shifters and the engine, both inputs from vcm through the top-plate switch and loaded by 6.3 pF, vdda rising from 0 over 10 us while en is high and clk runs, the engine's search, then one decision every 120 ns while the input ramps up and down at the found code | residual_mv, cal_wait_us (ok rising to cal rising), cal_vdda_v, two_rail_votes | 7 to 9 minutes |
+| polarity | benches/polarity.sp | pipsar_analog with its controls held by sources, one MSB decision after sampling +0.2 V and one after -0.2 V | polarity_errors | 3.4 minutes |
+| comp | benches/comp.sp | core, 400 mV to 0.8 mV steps both ways with a 5 ns en-low pulse, 0 V and 50 uV, a 1.5 ns en-low pulse, a vdda step while en is high, power-up and power-down with an overdrive | delay_ns, resolve_ns, null_leak_v, both_high_v, wrong_decisions, vce_max_v, enable_short_ns | 2 to 4.4 minutes |
+| trimdac | benches/trimdac.sp | core at DC, trip point at each of the 128 trim codes | step_mv, range_mv | 1.1 to 2.5 minutes, five mismatch seeds at each corner besides the nominal run |
+| bias_loop | benches/bias_loop.py | bias core with its loop opened at the gate of xm2 (found by its nets in the drawn core), voltage and current injection (Middlebrook), 1 Hz to 100 GHz | phase_margin_deg, unity_gain_mhz, loop_gain_db | 11 to 27 seconds |
+| bias | benches/bias.sp | power-up from pd, and a 10 us ramp of vdda | startup_us, ok_vdda_v | 3 seconds |
+| model | benches/model.py with its decks in benches/model/, model/ | at each corner and seed: the trim DAC's DC trip point at every code (trip.sp, the trimdac walk), the cdac unit capacitances (caps.sp), the comparator's input-referred noise from .noise and its input capacitance (noise.sp), the engine's trim search on the transistor core with the core's level shifters, both inputs from vcm through the top-plate switch and loaded by 6.3 pF (search.sp), the decision point by a bisection of ten real decisions at the found code and the next one up and the delay at eight overdrives (delay.sp); then the real-number model on these parameters, its own search and a -1 dBFS coherent sine of 8192 conversions | sndr_db, agreement_mv, transistor_residual_mv, model_residual_mv, offset_mv (decision point at code 64), two_rail_votes (search votes taken while both rails were high), enob, model_code, transistor_code, noise_mv, latch_shift_mv, delay_ns | 9 to 16 minutes (tt 10.5 to 15, ss_cold 15 to 16, ff_hot 9 to 10) |
+| cdac | benches/cdac_sndr.py with the model bench's caps.sp, model/ | the cdac unit capacitances at the corner (caps.sp), then the real-number model on them with the comparator that the architecture budgets (no offset, the 0.42 mV trim step, no noise, every decision within a 50 ns enable delay, 140 fF on each top plate) converting the model bench's -1 dBFS sine; the short run behind the planted cdac fault | sndr_db, enob, model_code | 16 seconds |
+| logic | benches/logic.py, tests/logic/ | the engine inside the model in Verilator, a self-checking bench of calibrations, conversions, en, rst_n and ok dropped mid-way and the ready and code timing, then the reset test in Icarus | failures, reset_unknowns | 30 seconds |
+| flow | flow/flow.py | the kit's OpenROAD-flow-scripts flow on sar_engine through routing, then OpenSTA on the routed design at the slow and the fast corner alone with a 5% derate, and report_power at the typical corner | violations, worst_slack_ns, capture_setup_slack_ns, area_um2, power_uw | 80 seconds |
 
-The trimdac and model benches run five fixed mismatch seeds at each corner besides, for trimdac at every corner, the nominal run, and every other bench one run at each corner (polarity at tt only). The times in the table are the wall times of each run in the CI run that made the results above, each ngspice on one thread with up to eight runs sharing the eight cores, when the trim bench still ran fifteen seeds of 10 to 11 minutes and the adc, ripple and trim_ramp runs held their step to 0.5 ns. That .ci/run took 89 minutes; in the CI run before it, of the same benches (92 minutes), the runs added up to about 606 minutes (each ngspice on one thread, so this is close to their CPU time). Since then the trim bench is gone, its search figures come from the model bench's own search, and the adc, ripple and trim_ramp runs hold their step to 2 ns, which cut the CPU time of an adc run at tt from 3412 to 2679 s in hand reruns on a loaded machine (doc/notes/benches.md). In hand runs on a loaded machine the model bench took 9 to 12 minutes a seed, nearly all of it in its search (about 300 s of CPU) and its bisection (about 450 s), and a ripple run at tt 31 minutes. In a fresh-clone .ci/run of these changes, with the three adc and three ripple runs and two model runs started together on the eight cores, the ripple runs at tt and ff_hot took 42 minutes (quiet code 512, shift 0 LSB, as before), the adc runs were still running after 53 minutes, and the model seeds took 15 to 19 minutes; that run had not ended when this was written, so its total is not given. The budget of 30 minutes and 200 CPU-minutes is still far off, and stands in `signoff/pending`; on a machine with two cores CI would still exceed its 120-minute limit. signoff/pipsar.toml doubles every time-out (patience = 2) so that a converter run beside the others is not cut off. The planted faults rerun the polarity bench, the cdac bench at tt and the logic bench. Until sndr_nominal read the cdac bench, it read a nominal model bench run at tt, the only model run that no other row needed, and it ran again for the cdac fault (about 620 s of CPU each time in a hand run at tt).
+The trimdac and model benches run five fixed mismatch seeds at each corner besides, for trimdac at every corner, the nominal run, and every other bench one run at each corner (polarity and cdac at tt only). The times in the table are the wall times of each run in the CI run that made the results above, a `.ci/run` on a fresh clone with an empty HOME, each ngspice on one thread with up to eight runs sharing the eight cores, and up to four hand runs of the model bench's decks beside them in its first 20 minutes. That .ci/run took 63.7 minutes (3824 s): the converter's spec check 59 minutes and its planted faults 3.4 minutes, with signoff/core.toml beside them. Its runs added up to about 470 run-minutes (spec about 457, faults about 4, the core about 7), and `time` gave 436 minutes of user CPU. The CI run before the trim bench was dropped took 89 minutes and, in the CI run before that, about 606 run-minutes, when the trim bench still ran fifteen seeds of 10 to 11 minutes, the adc, ripple and trim_ramp runs held their step to 0.5 ns, a whole nominal model run at tt fed sndr_nominal and ran again for the cdac fault, and the two configurations ran one after the other. The budget of 30 minutes and 200 run-minutes is still far off: an adc run alone takes longer than 30 minutes beside the others, the fifteen model runs take about 186 run-minutes, and on a machine with two cores about 470 run-minutes would take about four hours, beyond CI's 120-minute limit; ci_time stands in `signoff/pending`. signoff/pipsar.toml doubles every time-out (patience = 2) so that a converter run beside the others is not cut off. The planted faults rerun the polarity bench, the cdac bench at tt and the logic bench. Until sndr_nominal read the cdac bench, it read a nominal model bench run at tt, the only model run that no other row needed, and it ran again for the cdac fault (about 620 s of CPU each time in a hand run at tt).
 
 ## Layout
 

@@ -48,14 +48,14 @@ The figures below say where each comes from: the extracted core (the drawn core'
 
 ## Performance
 
-The rows of the specification and their figures follow. Transistor figures come from `signoff run signoff/pipsar.toml` and `signoff run signoff/core.toml` as `.ci/run` calls them, on a fresh clone of commit "Add the model, logic and flow benches to sign-off with the planted MSB-group fault, the datasheet with its plots, and the results", with the drawn core's extracted netlist. Model figures come from the model bench in the same run: the real-number model on parameters that the bench measured on the extracted core at the same corner and mismatch seed. Its noise is an estimate from .noise, because ngspice has no periodic noise analysis and its transient has no device noise. Rows with five seeds give the worst seed, with the range in parentheses.
+The rows of the specification and their figures follow. Transistor figures come from `signoff run signoff/pipsar.toml` and `signoff run signoff/core.toml` as `.ci/run` calls them, on a fresh clone of commit "Read sndr_nominal from a cdac bench of about a minute, the cdac's capacitances in the model with the budgeted comparator, in place of a whole nominal model bench run", with the drawn core's extracted netlist. Model figures come from the model bench in the same run: the real-number model on parameters that the bench measured on the extracted core at the same corner and mismatch seed. Its noise is an estimate from .noise, because ngspice has no periodic noise analysis and its transient has no device noise. Rows with five seeds give the worst seed, with the range in parentheses.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
 | Codes of eight DC inputs across ±0.75 V after calibration, error | at most ±2 LSB | 0 | 0 | 0 | extracted core, adc bench |
-| Residual offset after trim at the code the search finds, 5 seeds | at most 0.8 mV | 0.36 (0.04 to 0.36) | 0.36 (0.04 to 0.36) | 0.52 (0.04 to 0.52) | extracted core, trim bench (the model bench since) |
-| Residual offset after trim, stretch | at most 0.4 mV | met | met | missed by one seed (0.52) | extracted core, trim bench |
-| Offset before trim at code 64, 5 seeds | reported | -2.2 to 0.2 mV | -2.3 to 0.1 mV | -4.4 to 5.2 mV | extracted core, trim bench |
+| Residual offset after trim at the code the search finds, 5 seeds | at most 0.8 mV | 0.35 (0.04 to 0.35) | 0.28 (0.14 to 0.28) | 0.50 (0.13 to 0.50) | extracted core, model bench |
+| Residual offset after trim, stretch | at most 0.4 mV | met | met | missed by one seed (0.50) | extracted core, model bench |
+| Offset before trim at code 64, 5 seeds | reported | -0.87 to 3.40 mV | 0.04 to 2.36 mV | -3.46 to 3.79 mV | extracted core, model bench |
 | Calibration finished and first valid code, from enable | at most 10 us | 6.28 | 6.24 | 6.35 | extracted core, adc bench |
 | Mid-scale code shift under a 20 mVpp, 10 MHz square ripple on vdda | at most 1 LSB | 0 | 0 | 0 | extracted core, ripple bench |
 | Comparator delay at 0.8 mV overdrive | at most 25 ns | 22.0 | 23.9 | 22.7 | extracted core, comp bench (22.0, 23.9, 22.8 in signoff/core.toml) |
@@ -78,9 +78,9 @@ The model is the real-number SystemVerilog model in model/ run in Verilator, wit
 
 ### Not met
 
-- Model agreement at ff_hot seed 2: 0.455 mV against 0.4 mV. The transistors' search drops code 56 with three unanimous cmp_n votes, while a bisection of real decisions at code 56 keeps it by 0.045 mV. Rerun by hand with offsets at its input, the search puts the decision point of code 56 near +0.1 mV; a shorter reset, a primed previous decision and the time since power-up move the bisection only to -0.010 mV (doc/notes/benches.md, fifth attempt). The model has no term for this shift of about 0.1 mV inside the search. The other 14 runs agree exactly, and the residual at the transistors' code (0.49 mV) meets the residual row.
-- Stretch residual after trim (0.4 mV): missed by one ff_hot seed at 0.52 mV.
-- CI time: 89 minutes in the run that made these figures, and about 606 run-minutes in the CI run before it, of the same benches, against 30 minutes and 200 CPU-minutes. The trim bench has since been dropped and the converter benches hold their step to 2 ns instead of 0.5 ns, which saves about a fifth of an adc run's CPU time, but the budget remains far off.
+- Model agreement at ff_hot seed 2: 0.455 mV against 0.4 mV. The transistors' search drops code 56 with three unanimous cmp_n votes, while a bisection of real decisions at code 56 keeps it by 0.045 mV. Rerun by hand with offsets at its input, the search puts the decision point of code 56 near +0.1 mV; a shorter reset, a primed previous decision and the time since power-up move the bisection only to -0.010 mV (doc/notes/benches.md, fifth attempt). Hand reruns at half the step put the search at code 55 again and the bisection's margin at about 0.015 mV, so the time step is not the cause (sixth attempt). The model has no term for this shift of about 0.1 mV inside the search. The other 14 runs agree exactly, and the residual at the transistors' code (0.50 mV) meets the residual row.
+- Stretch residual after trim (0.4 mV): missed by one ff_hot seed (sample 2) at 0.50 mV.
+- CI time: 63.7 minutes and about 470 run-minutes in the run that made these figures, against 30 minutes and 200 CPU-minutes, down from 89 minutes and about 606 run-minutes before the trim bench was dropped, the converter benches' step was held to 2 ns, sndr_nominal moved to the cdac bench and CI started the two configurations together.
 - At two crossings outside the signoff corners, ff_cold (ff, -55 C, 1.26 V, 3.6 V) and ff_hot_low (ff, 125 C, 1.14 V, 3.0 V), both with wcs passives, the enable delay exceeds 65 ns, and at ff_hot_low ten decisions no longer fit in 1 us. The README lists the crossings.
 
 ## Logic and flow

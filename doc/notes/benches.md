@@ -138,3 +138,46 @@ The trim DAC's 112 reference units and 8 sense units set no step of their own, s
 
 Magic numbers the devices of the new core differently, so every seed's mismatch falls on other devices. The model bench at tt, ss_cold and ff_hot (`signoff sim signoff/pipsar.toml model --corner tt,ss_cold,ff_hot --samples 5`) then failed at three seeds. At tt sample 5 the delay deck's operating point failed ('timestep too small' in a diode-connected npn13G2), which a 1 Tohm rshunt cured in a rerun of the operating point alone. At ff_hot samples 2 and 4 every bisection decision took one rail, because the decision point lay more than 2.56 mV, the bisection's range, below the DC trip point: the output latch's offset, divided by a gain of about 25 to the third stage, gave shifts of -1.18, +1.55 and -1.36 mV at the other three ff_hot seeds and 0.33 mV in the nominal ff_hot run. Every other run of the model bench agreed exactly (agreement 0 mV). The bisection needs a wider range, for example a first step of 5.12 mV with two more cycles for the same resolution, before the merged core can go in, so the merge was taken out again and the core is drawn as before.
 
+
+## Run time, sixth round
+
+The model bench was run whole at tt, ss_cold and ff_hot (`signoff sim signoff/pipsar.toml model --corner C -j 4`, the nominal run and samples 1 to 5), once as committed (search deck 0.5 ns maximum step, delay deck 0.25 ns) and once from a copy with the search's maximum step at 2 ns, as in the adc bench, and the delay deck's at 0.5 ns. The two ran side by side, four runs each on the eight cores, so the CPU times below are those of a loaded machine.
+
+| Deck | As committed, CPU a run | 2 ns search, 0.5 ns delay deck |
+|---|---|---|
+| trip, caps, noise, model | about 78 to 102, 3, 13 to 21 and 13 s | the same decks |
+| search at tt, ss_cold, ff_hot | 224 to 242, 214 to 265, 221 to 233 s | 160 to 197, 137 to 170, 155 to 187 s |
+| delay at tt, ss_cold, ff_hot | 256 to 279, 545 to 653 s, (ff_hot below) | 177 to 206, 392 to 511, 176 to 206 s |
+
+A seed at ss_cold takes about 950 s of CPU, two thirds of it in the delay deck, where cold decisions are slow. The variant saves about a fifth of a seed, but it moves figures:
+
+| Run | transistor code | bisected shift at that code (mV) | transistor residual (mV) | model code | agreement (mV) |
+|---|---|---|---|---|---|
+| tt sample 1 | 63, 63 | +0.085, +0.115 | 0.038, 0.008 | 63, 63 | 0, 0 |
+| tt sample 2 | 55, 55 | -0.305, -0.315 | 0.131, 0.141 | 55, 55 | 0, 0 |
+| tt sample 3 | 66, 66 | -0.155, -0.180 | 0.087, 0.112 | 66, 66 | 0, 0 |
+| tt sample 4 | 62, 62 | -0.095, -0.155 | 0.348, 0.408 | 62, 63 | 0, 0.381 |
+| tt sample 5 | 59, 59 | +0.120, +0.135 | 0.199, 0.184 | 59, 59 | 0, 0 |
+| ss_cold samples 1 to 4 | 62, 56, 63, 61 in both | moved by +0.010, -0.005, -0.005, -0.020 | moved by at most 0.02 | the same | 0 in both |
+| ff_hot sample 1 | 62, 62 | +0.905, +1.540 | 0.235, 0.400 | 62, 61 | 0, 0.307 |
+| ff_hot sample 2 | 55, 55 | -1.710, -2.315 | 0.500, 1.105 | 56, 57 | 0.455, 0.939 |
+| ff_hot sample 3 | 71, 70 | -1.085 (code 71), -1.280 (code 70) | 0.131, 0.794 | 71, 71 | 0, 0.681 |
+| ff_hot sample 4 | 64, 64 | -0.195, -0.225 | 0.126, 0.156 | 64, 64 | 0, 0 |
+| ff_hot sample 5 | 56, 56 | +0.470, +0.515 | 0.188, 0.143 | 56, 56 | 0, 0 |
+
+Each cell gives the committed run first. Two things follow. With the 2 ns step the search ends one code lower at ff_hot sample 3 (70 against 71), so the search keeps its 0.5 ns. And the decision point that the delay deck bisects depends on its step: by up to 0.06 mV at tt and ss_cold, in either direction, but by 0.6 mV at ff_hot samples 1 and 2, where the shift about the DC trip point is largest (+0.9 and -1.7 mV at 0.25 ns) and grows by a third to a half at 0.5 ns. At 0.5 ns the ff_hot residual reached 1.1 mV, over the 0.8 mV limit. So the delay deck keeps 0.25 ns, and neither change was taken. The ff_hot figures also show that the bisected shift is not converged in the step at 0.25 ns; a run of the ff_hot sample 2 delay deck at 0.125 ns is below.
+
+Two changes that move no figure were made instead. sndr_nominal, the project's own row behind the planted cdac fault, read a nominal model bench run at tt, the only model run that no other row needed (about 620 s of CPU at tt in the runs above), and the fault stage ran it once more. It now reads the cdac bench (benches/cdac_sndr.py): the model bench's caps deck on the cdac at the corner and the real-number model on those capacitances with the comparator that the architecture budgets (no offset, the 0.42 mV trim step, no noise, every decision within a 50 ns enable delay). It took 18 s alone (`signoff sim signoff/pipsar.toml cdac --corner tt`) and gave 60.95 dB, the quantization limit of 60.96 dB, against 60.61 dB for the whole nominal model run, which adds the comparator's noise; with the fault's patch applied to a copy it gave 27.59 dB, as the whole model bench did (27.6 dB). The sndr row still takes its fifteen model bench runs. And .ci/run now starts signoff/core.toml and signoff/pipsar.toml together, each printing once it has ended, so the core's five minutes no longer come before the converter's runs.
+
+The delay deck was then rerun by hand at a 0.125 ns maximum step from the run folders above (ngspice with signoff's start-up file, one thread), at the two seeds whose shifts moved most:
+
+| Seed | 0.125 ns | 0.25 ns (committed) | 0.5 ns |
+|---|---|---|---|
+| tt sample 4, codes 63 and 62 | -0.0725, -0.0700 mV | -0.0725, -0.0950 mV | -0.1675, -0.1550 mV |
+| ff_hot sample 2, codes 56 and 55 | -1.6725, -1.6750 mV | -1.7025, -1.7099 mV | -2.3175, -2.3150 mV |
+
+So the bisected decision point is within 0.025 to 0.035 mV of its 0.125 ns value at 0.25 ns, and 0.1 to 0.6 mV away at 0.5 ns: 0.25 ns is the coarsest of the three steps that the figures can stand on, and the model bench's residual and agreement carry about 0.03 mV of step error.
+
+The same question was put to the ff_hot sample 2 agreement miss, where the search (0.5 ns) drops code 56 that the bisection (0.25 ns) keeps by 0.045 mV. Rerun by hand at a 0.25 ns maximum step, the search deck of that seed still ended at code 55 (3.302 us, 21 votes, none with both rails high, against 3.301 us at 0.5 ns), and at 0.125 ns the bisection keeps code 56 by about 0.015 mV instead of 0.045 mV. So the step explains at most a third of the gap, and the search-context shift of about 0.1 mV remains; this is the sixth recorded attempt on that row.
+
+With these two changes a `.ci/run` on a fresh clone with an empty HOME (commit "Read sndr_nominal from a cdac bench of about a minute, ...") took 63.7 minutes, against 89 minutes before the trim bench was dropped. Its spec check took 3545 s and its faults 201 s, with signoff/core.toml beside them (436 s of spec). Every figure that the README's results table gave from the CI run before came out the same, read row by row from its values.csv and logs; the residual, offset-before-trim and two-rail rows, which the trim bench gave then, now come from the model bench, whose fifteen runs gave per seed exactly the committed figures in the table above. The adc runs took 37 to 39 minutes, the ripple runs 30 to 31, the trim_ramp runs 7 to 9, and the model runs 9 to 16 minutes (186 run-minutes in all); the runs added up to about 470 run-minutes. Up to four hand runs of the model decks shared the machine in its first 20 minutes.
