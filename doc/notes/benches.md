@@ -181,3 +181,19 @@ So the bisected decision point is within 0.025 to 0.035 mV of its 0.125 ns value
 The same question was put to the ff_hot sample 2 agreement miss, where the search (0.5 ns) drops code 56 that the bisection (0.25 ns) keeps by 0.045 mV. Rerun by hand at a 0.25 ns maximum step, the search deck of that seed still ended at code 55 (3.302 us, 21 votes, none with both rails high, against 3.301 us at 0.5 ns), and at 0.125 ns the bisection keeps code 56 by about 0.015 mV instead of 0.045 mV. So the step explains at most a third of the gap, and the search-context shift of about 0.1 mV remains; this is the sixth recorded attempt on that row.
 
 With these two changes a `.ci/run` on a fresh clone with an empty HOME (commit "Read sndr_nominal from a cdac bench of about a minute, ...") took 63.7 minutes, against 89 minutes before the trim bench was dropped. Its spec check took 3545 s and its faults 201 s, with signoff/core.toml beside them (436 s of spec). Every figure that the README's results table gave from the CI run before came out the same, read row by row from its values.csv and logs; the residual, offset-before-trim and two-rail rows, which the trim bench gave then, now come from the model bench, whose fifteen runs gave per seed exactly the committed figures in the table above. The adc runs took 37 to 39 minutes, the ripple runs 30 to 31, the trim_ramp runs 7 to 9, and the model runs 9 to 16 minutes (186 run-minutes in all); the runs added up to about 470 run-minutes. Up to four hand runs of the model decks shared the machine in its first 20 minutes.
+
+## Where a conversion's time steps go
+
+The adc deck of the CI run above (tt) was rerun by hand to 6.85 us, its first conversion after calibration (6.0 to 6.78 us, ten decisions, twenty edges of go), saving every node voltage from 5.99 us (ngspice with signoff's start-up file, one thread, two to five runs on the eight cores). The window holds 3247 accepted points, about 325 a decision, 309 of them at the 2 ns floor, with a median step of 31 ps. Each step was given to the node whose third divided difference times the step cubed, over a tolerance, was largest, a proxy for the truncation error that sets the step (ngspice itself bounds the error of each device's charges, so this points at places, not at exact counts). With one tolerance for every node (1e-4 of 3.3 V), 1671 steps fall on circuit nets and 1382 on the PSP devices' internal nodes, most of them the internal gate node, which follows its gate net; with each node's own tolerance the internal nodes take more. The nets that lead are the comparator's reset and enable-delay chain (dl1 147 steps, rstb 104, rd1 91, rdy 59, dn and dp 150, lka and lkb 87, lt 38), the go level shifter's output go_hb (140) and inner nodes, the output latch and the outputs (cmp_p and cmp_n 112, outp and outn 62), and the go buffer's inner net (25); the cdac's drivers and plates take few. No one block holds most of them.
+
+Then one thing was changed at a time on the same deck, each run to 6.85 us (points in the window from 5.99 us, then points, Newton iterations and analysis CPU from time zero):
+
+| Change | Window points | Points, iterations, CPU from 0 |
+|---|---|---|
+| none | 3247 | 15060, 53451, 617 s |
+| 100 fF more on every cdac switch gate (hi and lo of each bit), slower switch drivers | 3198 | 15022, 53142, 599 s |
+| 50 fF more on both outputs of every lsup | 3352 | 15204, 53107, 604 s |
+| the go line's kit buffer taken out, the engine's bridge driving lsup | 3203 | 14672, 51621, 591 s |
+| 50 fF more on the output latch's outputs outp and outn | 3457 | 16137, 55959, 627 s |
+
+None moves the count by more than 7%: slower edges take as many steps as fast ones under the error control, and one stage fewer on the go path saves about 4 steps a decision. The steps are spread over some twenty-five switching nets that each decision drives in turn, so fewer time points would need fewer switching stages per decision or fewer decisions per run, not slower edges. These were throwaway runs; nothing in the circuit was changed.
