@@ -184,7 +184,7 @@ With these two changes a `.ci/run` on a fresh clone with an empty HOME (commit "
 
 ## Where a conversion's time steps go
 
-The adc deck of the CI run above (tt) was rerun by hand to 6.85 us, its first conversion after calibration (6.0 to 6.78 us, ten decisions, twenty edges of go), saving every node voltage from 5.99 us (ngspice with signoff's start-up file, one thread, two to five runs on the eight cores). The window holds 3247 accepted points, about 325 a decision, 309 of them at the 2 ns floor, with a median step of 31 ps. Each step was given to the node whose third divided difference times the step cubed, over a tolerance, was largest, a proxy for the truncation error that sets the step (ngspice itself bounds the error of each device's charges, so this points at places, not at exact counts). With one tolerance for every node (1e-4 of 3.3 V), 1671 steps fall on circuit nets and 1382 on the PSP devices' internal nodes, most of them the internal gate node, which follows its gate net; with each node's own tolerance the internal nodes take more. The nets that lead are the comparator's reset and enable-delay chain (dl1 147 steps, rstb 104, rd1 91, rdy 59, dn and dp 150, lka and lkb 87, lt 38), the go level shifter's output go_hb (140) and inner nodes, the output latch and the outputs (cmp_p and cmp_n 112, outp and outn 62), and the go buffer's inner net (25); the cdac's drivers and plates take few. No one block holds most of them.
+The adc deck of the CI run above (tt) was rerun by hand to 6.85 us, its first conversion after calibration (6.0 to 6.78 us, ten decisions, twenty edges of go), saving every node voltage from 5.99 us (ngspice with signoff's start-up file, one thread, two to five runs on the eight cores). The window holds 3247 accepted points, about 325 a decision, 309 of them at the 2 ns floor, with a median step of 31 ps. Each step was given to the node whose third divided difference times the step cubed, over a tolerance, was largest, a proxy for the truncation error that sets the step (ngspice itself bounds the error of each device's charges, so this points at places, not at exact counts). With one tolerance for every node (1e-4 of 3.3 V), 1671 steps fall on circuit nets and 1382 on the PSP devices' internal nodes, most of them the internal gate node, which follows its gate net; with each node's own tolerance the internal nodes take more. The nets that lead are the comparator's reset and enable-delay chain (dl1 147 steps, rstb 104, rd1 91, rdy 59, dn and dp 150, lka and lkb 87, lt 38), the go level shifter's output go_hb (140) and inner nodes, the output latch and the outputs (cmp_p and cmp_n 112, outp and outn 62), and the go buffer's inner net (25). By block, of the 2937 steps below the floor, the cdac takes about 1000 (34%, spread over hundreds of nets: its drivers' NOR stacks, the switch gates and the unit capacitors' inner nodes, a few steps each), the core 850 to 920 (30%), the go level shifter about 400 (14%), the output latch's outputs and lsdown 250 to 310, the other level shifters 100 to 240 and the go buffer 60 to 110, whichever of the two tolerances is used. No one net or stage holds most of them.
 
 Then one thing was changed at a time on the same deck, each run to 6.85 us (points in the window from 5.99 us, then points, Newton iterations and analysis CPU from time zero):
 
