@@ -4,7 +4,7 @@ The cdac's unit capacitances are simulated at the corner (benches/model/caps.sp,
 the model bench's own caps deck), and the model converts the model bench's
 -1 dBFS sine with them. The comparator is the one the architecture budgets, with no
 offset, noise or delay of its own to measure, so the figure is the cdac's share
-of the SNDR and the run takes about a minute where the model bench takes ten.
+of the SNDR and the run takes well under a minute where the model bench takes ten.
 """
 
 import importlib.util
