@@ -46,7 +46,7 @@ Every transistor figure below comes from the drawn core's extracted netlist with
 | model SNDR, -1 dBFS sine, worst of 5 seeds (model) | at least 56 dB (stretch 59 dB) | 60.53 (60.53 to 60.62) | 60.66 (60.66 to 60.78) | 60.06 (60.06 to 60.18) |
 | model ENOB, worst of 5 seeds (model) | | 9.76 | 9.78 | 9.69 |
 | Walden figure of merit, P / (2^ENOB fs), with the adc bench's power (model ENOB) | | 422 fJ/step | 354 fJ/step | 524 fJ/step |
-| model SNDR with the cdac's nominal capacitances and the budgeted comparator (the project's own row, for the planted cdac fault; cdac bench, hand run `signoff sim signoff/pipsar.toml cdac --corner tt`) | at least 56 dB | 60.95 dB | | |
+| model SNDR with the cdac's nominal capacitances and the budgeted comparator (the project's own row, for the planted cdac fault; cdac bench, not the converter's SNDR, which the row above gives) | at least 56 dB | 60.95 dB | | |
 | residual after trim, model against transistors, each at its own code, largest of 5 seeds | at most 0.4 mV | 0 (0 in every seed) | 0 (0 in every seed) | 0.455, not met (0 in the other four seeds) |
 | logic bench failures, reset test unknown outputs | 0, 0 | 0 failures in 22890 checks, 0 unknown bits | | |
 | flow: routing and design-rule violations, worst slack slow and fast with a 5% derate | 0, at least 0 ns | 0, 0.106 ns (fast hold; capture setup 1.11 ns slow, 0.49 ns fast) | | |
