@@ -27,7 +27,9 @@ with ``signoff sim signoff/pipsar.toml comp --corner CORNER`` or as part of
        searches.
      - ``adc`` inputs at codes 32 and 991; ``make test-engine`` sign cases;
        planted fault swapped_comparator_inputs of signoff/pipsar.toml, which
-       function_tt catches (code error 991 LSB in the faulted adc run)
+       input_polarity catches (polarity_errors 4 in the faulted polarity
+       run of the latest fresh-clone CI run; it first aimed at function_tt,
+       whose faulted adc run gave a code error of 991 LSB)
    * - O2, L3, B2
      - The kit's 10% Is sigma on every npn13G2 instance gives about 10 mV of
        offset sigma with plain HBT loads, so about one run in ten clips the

@@ -180,7 +180,7 @@ So the bisected decision point is within 0.025 to 0.035 mV of its 0.125 ns value
 
 The same question was put to the ff_hot sample 2 agreement miss, where the search (0.5 ns) drops code 56 that the bisection (0.25 ns) keeps by 0.045 mV. Rerun by hand at a 0.25 ns maximum step, the search deck of that seed still ended at code 55 (3.302 us, 21 votes, none with both rails high, against 3.301 us at 0.5 ns), and at 0.125 ns the bisection keeps code 56 by about 0.015 mV instead of 0.045 mV. So the step explains at most a third of the gap, and the search-context shift of about 0.1 mV remains; this is the sixth recorded attempt on that row.
 
-With these two changes a `.ci/run` on a fresh clone with an empty HOME (commit "Read sndr_nominal from a cdac bench of about a minute, ...") took 63.7 minutes, against 89 minutes before the trim bench was dropped. Its spec check took 3545 s and its faults 201 s, with signoff/core.toml beside them (436 s of spec). Every figure that the README's results table gave from the CI run before came out the same, read row by row from its values.csv and logs; the residual, offset-before-trim and two-rail rows, which the trim bench gave then, now come from the model bench, whose fifteen runs gave per seed exactly the committed figures in the table above. The adc runs took 37 to 39 minutes, the ripple runs 30 to 31, the trim_ramp runs 7 to 9, and the model runs 9 to 16 minutes (186 run-minutes in all); the runs added up to about 470 run-minutes. Up to four hand runs of the model decks shared the machine in its first 20 minutes.
+With these two changes a `.ci/run` on a fresh clone with an empty HOME (commit "Read sndr_nominal from a cdac bench of about a minute, ...") took 63.7 minutes, against 89 minutes before the trim bench was dropped. Its spec check took 3545 s and its faults 201 s, with signoff/core.toml beside them (436 s of spec). Every figure that the README's results table gave from the CI run before came out the same, read row by row from its values.csv and logs; the residual, offset-before-trim and two-rail rows, which the trim bench gave then, now come from the model bench, whose fifteen runs gave per seed exactly the committed figures in the table above. The adc runs took 37 to 39 minutes, the ripple runs 30 to 31, the trim_ramp runs 7 to 9, and the model runs 9 to 16 minutes (186 run-minutes in all); the runs added up to about 470 run-minutes. Up to four hand runs of the model decks shared the machine in its first 20 minutes. A second fresh-clone `.ci/run`, of the commit that brought the ci_time row up to date, with nothing else on the machine, took 64.2 minutes (spec 3562 s, faults 213 s: polarity_errors 4, the cdac bench's SNDR 27.588 dB and 36 logic bench failures under the three planted faults).
 
 ## Where a conversion's time steps go
 
