@@ -33,11 +33,6 @@ def read_params(path):
     return values
 
 
-@pytest.fixture(scope="module")
-def executable(tmp_path_factory):
-    return build.build(tmp_path_factory.mktemp("model"))
-
-
 def sndr_of(executable, folder, groups):
     params = folder / "params.txt"
     cdac_sndr.write_params(params, groups)

@@ -24,11 +24,6 @@ CAL_START_NS = 4500.0
 CYCLE_NS = 3 * 0.6 + 2.0 + 3 * 0.6
 
 
-@pytest.fixture(scope="module")
-def executable(tmp_path_factory):
-    return build.build(tmp_path_factory.mktemp("model"))
-
-
 def params(path, **values):
     """Copy the nominal parameter file with some keys replaced."""
     text = NOMINAL.read_text()
