@@ -10,7 +10,7 @@ CELL_MODELS = -l $(STDCELLS)/sg13g2_stdcell.v -l $(STDCELLS)/sg13g2_udp.v
 QUIET_SORRY = grep -v 'sorry: ifnone with an edge-sensitive path' $@.log || true
 
 .PHONY: all engine netlists layout picture convert signoff rules python-packages test test-engine test-python \
-	crossings crossings-blocks crossings-trim mismatch-30 mismatch-30-trimdac mismatch-30-trim
+	crossings crossings-blocks crossings-trim crossings-adc mismatch-30 mismatch-30-trimdac mismatch-30-trim
 
 all: engine netlists layout model
 
@@ -89,19 +89,25 @@ flow:
 # Sweeps outside CI, each run on two cores
 # Run them with make -k, so that a part whose rows fail does not stop the next.
 
-CROSSINGS = ss_hot,ff_cold,ff_hot_low,ss_cold_high
 CROSSINGS_CONFIG = benches/crossings/crossings.toml
+CROSSINGS_ALL = $(shell python3 -c "import tomllib; print(','.join(c['name'] for c in tomllib.load(open('$(CROSSINGS_CONFIG)', 'rb'))['corner']))")
+CROSSINGS_PASSIVES = ss_hot,ff_cold,ff_hot_low,ss_cold_high
+CROSSING_ADC = ss_hot_1v14_3v6
 JOBS = 2
 
-crossings: crossings-blocks crossings-trim
+crossings: crossings-blocks crossings-trim crossings-adc
 
 crossings-blocks: all
-	signoff sim $(CROSSINGS_CONFIG) comp trimdac bias bias_loop --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out $(BUILD)/signoff/crossings-blocks
+	signoff sim $(CROSSINGS_CONFIG) comp trimdac bias bias_loop --corner $(CROSSINGS_ALL) --samples 0 -j $(JOBS) --out $(BUILD)/signoff/crossings-blocks
 
 # The trim seeds come from the model bench's search on the transistor core.
 # signoff sim takes no fewer than two samples, so it runs two seeds.
 crossings-trim: all
-	signoff sim $(CROSSINGS_CONFIG) model --corner $(CROSSINGS) --samples 2 -j $(JOBS) --out $(BUILD)/signoff/crossings-trim
+	signoff sim $(CROSSINGS_CONFIG) model --corner $(CROSSINGS_PASSIVES) --samples 2 -j $(JOBS) --out $(BUILD)/signoff/crossings-trim
+
+# The whole converter at ss, 125 C, 1.14 V and 3.6 V with the wcs passives
+crossings-adc: all
+	signoff sim $(CROSSINGS_CONFIG) adc --corner $(CROSSING_ADC) --out $(BUILD)/signoff/crossings-adc
 
 mismatch-30: mismatch-30-trimdac mismatch-30-trim
 	python3 benches/mismatch_summary.py $(BUILD)/signoff/mismatch-30-trimdac/spec/values.csv $(BUILD)/signoff/mismatch-30-trim/spec/values.csv

@@ -52,26 +52,36 @@ def measure(path, vdd):
     if not conversions:
         raise trace.TraceError("no conversion after calibration")
 
-    # Report every conversion
+    # Report every conversion, with its time from sample falling to ready
     counted = [one for one in conversions if one[1] > calibrated]
     for ready, sampled, vdiff, code, ideal in conversions:
         note = "" if sampled > calibrated else ", sampled before cal_done, not counted"
         print(f"conversion ready at {ready * 1e6:9.4f} us: vdiff {vdiff:+.6f} V, code {code:4d}, ideal {ideal:4d}, "
-              f"error {code - ideal:+d}{note}")
+              f"error {code - ideal:+d}, {(ready - sampled) * 1e6:.4f} us{note}")
 
     # Check the set of inputs
     missing = sorted(set(TARGET_CODES) - {one[4] for one in counted})
     if len(counted) < len(TARGET_CODES) or missing:
         raise trace.TraceError(f"{len(counted)} conversions after calibration, ideal codes missing: {missing}")
 
+    # Time the counted conversions and the tracking between them
+    # Tracking runs from sample rising after a conversion to its next fall.
+    rises = data.edges("sample", threshold)
+    tracking = []
+    for (_, sampled, _, _, _), (_, following, _, _, _) in zip(counted, counted[1:]):
+        between = rises[(rises > sampled) & (rises < following)]
+        tracking.append(following - between[0])
+
     worst = max(abs(code - ideal) for _, _, _, code, ideal in counted)
     first = (conversions[0][0] - enable) * 1e6
-    return worst, first
+    conversion = max(ready - sampled for ready, sampled, _, _, _ in counted) * 1e6
+    return worst, first, conversion, min(tracking) * 1e6
 
 
 def figures(path, vdd):
-    worst, first = measure(path, vdd)
-    return [("code_error_lsb", worst), ("first_code_us", f"{first:.4f}")]
+    worst, first, conversion, tracking = measure(path, vdd)
+    return [("code_error_lsb", worst), ("first_code_us", f"{first:.4f}"),
+            ("conversion_us", f"{conversion:.4f}"), ("tracking_us", f"{tracking:.4f}")]
 
 
 def main(arguments):

@@ -84,6 +84,17 @@ xr2b vdda s2b vss rhigh w=0.5u l=37u $ matches xr2a
 xcla s2a s2a vdda vdda sg13_hv_pmos w=0.5u l=0.45u $ clamp, off within 0.4 V of vdda
 xclb s2b s2b vdda vdda sg13_hv_pmos w=0.5u l=0.45u $ matches xcla
 
+* push-pull equalizers
+* While en is low, s2a is shorted to s2b and the mirror input mua to mub, so
+* the stage starts the next bit with no memory of a large decision. Its own
+* recovery, about 3.5 ns through the 100 kohm loads, set the delay at 0.8 mV.
+* Each equalizer is two halves in series about the middle node, so it can sit
+* on the axis of its mirrored row.
+xesa s2a rstb esm vdda sg13_hv_pmos w=2u l=0.45u $ with xesb about 5 kohm, settles the stage within the shortest reset
+xesb s2b rstb esm vdda sg13_hv_pmos w=2u l=0.45u $ matches xesa
+xema mua rstb emm vdda sg13_hv_pmos w=2u l=0.45u $ as xesa
+xemb mub rstb emm vdda sg13_hv_pmos w=2u l=0.45u $ matches xema
+
 * third stage, long-tailed NMOS pair
 * thp and thn are the continuous-time decision: thp above thn means outp wins.
 xb3_s b31 vbp vdda vdda sg13_hv_pmos w=2u l=4u $ one core unit, 2 uA
@@ -96,23 +107,32 @@ xr3p vdda thp vss rhigh w=0.5u l=37u $ 100 kohm, 0.3 V drop at rest
 xr3n vdda thn vss rhigh w=0.5u l=37u $ matches xr3p
 
 * enable delay
-* A one-shot: rst discharges the ramp at once and holds the detector output
-* high through xdl_r, and the ramp recharges from a cascoded 0.6 uA source
-* while en is high. The detector is long and narrow so its crowbar current
-* stays near 2 uA while the ramp passes its threshold. Nothing feeds the
+* A one-shot: reset holds the ramp at vdda and the detector output low, and
+* while en is high a cascoded copy of the bias unit pulls the ramp down. The
+* detector is a PMOS at the density of the bias core's xm1 against a unit
+* current, so it switches once the ramp has fallen by about the source-gate
+* voltage that sets the bias current across xr1. The delay is then close to
+* the ramp capacitance times that resistor, whatever vdda. The capacitance is
+* gate oxide, which the passive corners do not move. Nothing feeds the
 * detector back onto the ramp, because a snap there regenerated inside one
 * long time step and stopped the converter runs.
-xrm_s rm1 vbp vdda vdda sg13_hv_pmos w=0.6u l=4u $ 0.6 uA, enough delay at ss_cold with the drawn wiring
-xrm_c rmp vbc rm1 vdda sg13_hv_pmos w=1.2u l=1u $ cascode at the source density
-xrm_k rmp vss cap_cmim w=1.8u l=1.8u $ with the detector gates and wiring, 57 to 70 ns at tt
-xrm_r rmp rst vss vss sg13_hv_nmos w=1u l=0.45u $ discharges the ramp in 0.3 ns
-xd1_p dl1 rmp vdda vdda sg13_hv_pmos w=0.3u l=3u $ starved detector, threshold near vdda/2
-xd1_n dl1 rmp vss vss sg13_hv_nmos w=0.3u l=6u $ starved detector, threshold near vdda/2
+xos_s os1 vbp vdda vdda sg13_hv_pmos w=2u l=4u $ one core unit, 2 uA
+xos_c nos vbc os1 vdda sg13_hv_pmos w=4u l=1u $ cascode at the source density
+xos_n nos nos vss vss sg13_hv_nmos w=1u l=2u $ the one-shot's own reference, so the detector edge disturbs no other stage
+xrm_r rmp en vdda vdda sg13_hv_pmos w=4u l=0.45u $ restores the ramp from vss within a 1 ns en-low pulse; gated by en itself, since rstb lags a short pulse and left the ramp low
+xrm_p rmp pdb vdda vdda sg13_hv_pmos w=0.5u l=0.45u $ holds the ramp in power-down
+xrm_s rm1 nos vss vss sg13_hv_nmos w=1u l=2u $ 1:1 with xos_n, 2 uA
+xrm_c rmp vcasn rm1 vss sg13_hv_nmos w=2u l=1u $ holds the mirror at the reference's drain voltage over the ramp
+xrm_k vss rmp vss vss sg13_hv_nmos w=2.8u l=1.8u $ gate oxide, with the detector gate and wiring about 45 fF
+xd1_p dl rmp vdda vdda sg13_hv_pmos w=2u l=4u $ xm1's size and current
+xdl_s dl nos vss vss sg13_hv_nmos w=1u l=2u $ 1:1 with xos_n, the detector's 2 uA threshold current
+xdl_r dl rst vss vss sg13_hv_nmos w=2u l=0.45u $ clears dl at once in reset, so the latch resets with the ramp even when a short en-low pulse reaches the core only in part
 xri_p rstb rst vdda vdda sg13_hv_pmos w=1u l=0.45u $ logic, minimum length
 xri_n rstb rst vss vss sg13_hv_nmos w=0.5u l=0.45u $ logic, minimum length
-xdl_r dl1 rstb vdda vdda sg13_hv_pmos w=1u l=0.45u $ holds dl1 high in reset: the starved xd1_p alone leaves it low after a short en-low pulse
-xrd_p1 rd1 dl1 vdda vdda sg13_hv_pmos w=2u l=0.45u $ NOR pull-up, doubled for the series pair
-xrd_p2 rdy rst rd1 vdda sg13_hv_pmos w=2u l=0.45u $ NOR pull-up, doubled for the series pair
+xdi_p dl1 dl vdda vdda sg13_hv_pmos w=1u l=0.45u $ logic, minimum length
+xdi_n dl1 dl vss vss sg13_hv_nmos w=0.5u l=0.45u $ logic, minimum length
+xrd_p1 rd1 dl1 vdda vdda sg13_hv_pmos w=0.5u l=0.8u $ weak NOR pull-up: rdy rises over about 6 ns, since the output latch took the wrong rail at 0.8 mV at ff_hot after a 1.6 ns edge
+xrd_p2 rdy rst rd1 vdda sg13_hv_pmos w=0.5u l=0.8u $ as xrd_p1
 xrd_n1 rdy dl1 vss vss sg13_hv_nmos w=0.5u l=0.45u $ NOR pull-down
 xrd_n2 rdy rst vss vss sg13_hv_nmos w=0.5u l=0.45u $ NOR pull-down
 

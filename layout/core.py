@@ -53,10 +53,12 @@ ROWS = [
     ["xcmp.xpa1", "xcmp.xpa2", "xcmp.xua", "xcmp.xcr_q", "xcmp.xeq", "flip:xcmp.xub", "flip:xcmp.xpb2",
      "flip:xcmp.xpb1"],
 
-    # push-pull cascodes, loads, mirrors and third stage, mirrored about the third-stage tail
+    # push-pull cascodes, loads, mirrors and third stage, mirrored about the third-stage tail,
+    # and the halves of the push-pull equalizers on either side of the middle
     [MIRROR, "xcmp.xr3n", "xcmp.xr2a", "xcmp.xm3a", "xcmp.xkua", "xcmp.xkpa", "xcmp.xcla", "xcmp.xmsb",
-     "xcmp.xmua", "xcmp.xb3_s", "xcmp.xt3", "xcmp.xb3_n", "xcmp.xb3_c", "flip:xcmp.xmub", "flip:xcmp.xmsa",
-     "flip:xcmp.xclb", "flip:xcmp.xkpb", "flip:xcmp.xkub", "flip:xcmp.xm3b", "flip:xcmp.xr2b", "flip:xcmp.xr3p"],
+     "xcmp.xmua", "xcmp.xema", "xcmp.xesa", "xcmp.xb3_s", "xcmp.xt3", "xcmp.xb3_n", "xcmp.xb3_c",
+     "flip:xcmp.xesb", "flip:xcmp.xemb", "flip:xcmp.xmub", "flip:xcmp.xmsa", "flip:xcmp.xclb",
+     "flip:xcmp.xkpb", "flip:xcmp.xkub", "flip:xcmp.xm3b", "flip:xcmp.xr2b", "flip:xcmp.xr3p"],
 
     # output latch, one-hot filter and drivers, NMOS then PMOS, the b side on the left under thn
     [MIRROR, "xcmp.xon_n", "xcmp.xfi_nb", "xcmp.xfb_n", "xcmp.xlkd", "xcmp.xlkb", "xcmp.xlxb", "xcmp.xlin",
@@ -67,9 +69,9 @@ ROWS = [
      "flip:xcmp.xop_p"],
 
     # enable delay and reset logic in one row, the ramp's devices side by side
-    ["xcmp.xrd_n*", "xcmp.xri_n", "xcmp.xd1_n", "xcmp.xrm_k", "xcmp.xrm_r",
-     "xcmp.xrm_c", "xcmp.xd1_p", "xcmp.xrm_s", "xcmp.xdl_r", "xcmp.xri_p", "xcmp.xrd_p*",
-     "xcmp.xrs_p*", "xcmp.xpi_p", "xcmp.xpi_n", "xcmp.xrs_n*"],
+    ["xcmp.xrd_n*", "xcmp.xri_n", "xcmp.xdi_n", "xcmp.xdl_r", "xcmp.xdl_s", "xcmp.xos_n", "xcmp.xrm_s",
+     "xcmp.xrm_c", "xcmp.xrm_k", "xcmp.xrm_r", "xcmp.xrm_p", "xcmp.xd1_p", "xcmp.xos_c", "xcmp.xos_s", "xcmp.xdi_p",
+     "xcmp.xri_p", "xcmp.xrd_p*", "xcmp.xrs_p*", "xcmp.xpi_p", "xcmp.xpi_n", "xcmp.xrs_n*"],
 
     # clamp reference, kept out of the mirrored rows
     ["xcmp.xcr_n", "xcmp.xcr_pd", "xcmp.xcr_k", "xcmp.xcr_s", "xcmp.xcr_c"],

@@ -34,11 +34,17 @@ def step_signal(start, changes):
     return points
 
 
-def write_trace(path, levels, codes=None, enable=ENABLE, calibrated=CALIBRATED, first_start=FIRST_START):
-    """A trace of one conversion a microsecond for each input level, as the adc deck writes it."""
+def write_trace(path, levels, codes=None, enable=ENABLE, calibrated=CALIBRATED, first_start=FIRST_START,
+                durations=None):
+    """A trace of one conversion a microsecond for each input level, as the adc deck writes it.
+
+    Each conversion takes its duration from sample falling to ready rising, and
+    sample rises 2 ns before ready.
+    """
     codes = codes if codes is not None else [min(max(int(np.floor(level / LSB)) + 512, 0), 1023) for level in levels]
     starts = [first_start + index * 1e-6 for index in range(len(levels))]
-    readies = [start + CONVERSION for start in starts]
+    durations = durations if durations is not None else [CONVERSION] * len(levels)
+    readies = [start + duration for start, duration in zip(starts, durations)]
 
     sample, ready, vdiff = [], [], []
     for index, (start, done) in enumerate(zip(starts, readies)):
@@ -133,6 +139,30 @@ def test_first_code_follows_enable(tmp_path, levels):
     status, figures, _ = run(write_trace(tmp_path / "late.txt", levels, first_start=8.5e-6))
     assert status == 0
     assert figures["first_code_us"] == pytest.approx(8.2, abs=1e-3)
+
+
+def test_conversion_and_tracking_times(tmp_path, levels):
+    status, figures, output = run(write_trace(tmp_path / "trace.txt", levels))
+    assert status == 0, output
+    assert figures["conversion_us"] == pytest.approx(0.7, abs=1e-4)
+    assert figures["tracking_us"] == pytest.approx(0.302, abs=1e-4)
+    status, figures, output = run(write_trace(tmp_path / "half.txt", levels, durations=[0.35e-6] * 8))
+    assert status == 0, output
+    assert figures["conversion_us"] == pytest.approx(0.35, abs=1e-4)
+    assert figures["tracking_us"] == pytest.approx(0.652, abs=1e-4)
+
+
+@pytest.mark.parametrize("place", [0, 6])
+def test_longest_conversion_and_shortest_tracking_are_picked_anywhere(tmp_path, levels, place):
+    # the longest conversion first or late, and a short one after it, so the
+    # tracking before the conversion that follows the longest is the shortest
+    durations = [0.6e-6] * 8
+    durations[place] = 0.85e-6
+    durations[7 - place] = 0.5e-6
+    status, figures, output = run(write_trace(tmp_path / "trace.txt", levels, durations=durations))
+    assert status == 0, output
+    assert figures["conversion_us"] == pytest.approx(0.85, abs=1e-4)
+    assert figures["tracking_us"] == pytest.approx(0.152, abs=1e-4)
 
 
 def test_conversion_sampled_before_calibration_is_not_counted(tmp_path, levels):
