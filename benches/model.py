@@ -16,9 +16,12 @@ STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.sp
 BOLTZMANN = 1.380649e-23
 
 # Decision point: a bisection of the input about the DC trip point, one
-# decision a cycle, the first step 1.28 mV and each next one half as large
-BISECTION_STEPS = 10
-BISECTION_FIRST_MV = 1.28
+# decision a cycle, the first step 5.12 mV and each next one half as large.
+# The output latch's offset over the gain to the third stage (about 25 at
+# ff_hot) moves the decision point by more than 2.5 mV in some seeds, so the
+# bisection reaches 10.2 mV either way; its last step is 2.5 uV.
+BISECTION_STEPS = 12
+BISECTION_FIRST_MV = 5.12
 BISECTION_CYCLE_NS = 150.0
 CODE_CHANGE_NS = 300.0
 

@@ -144,8 +144,14 @@ def test_delays_shift_both_signs(tmp_path, shifts_mv):
     assert bench.read_delays(tmp_path / "trace.txt", VDD)[0] == pytest.approx(list(shifts_mv), abs=0.003)
 
 
+@pytest.mark.parametrize("shifts_mv", [(3.7, -6.2), (-6.2, 3.7)])
+def test_delays_large_shift_both_signs(tmp_path, shifts_mv):
+    delay_trace(tmp_path / "trace.txt", [70.0] * 8, shifts_mv=shifts_mv)
+    assert bench.read_delays(tmp_path / "trace.txt", VDD)[0] == pytest.approx(list(shifts_mv), abs=0.003)
+
+
 def test_delays_shift_out_of_range_fails(tmp_path):
-    delay_trace(tmp_path / "trace.txt", [70.0] * 8, shifts_mv=(0.1, 3.0))
+    delay_trace(tmp_path / "trace.txt", [70.0] * 8, shifts_mv=(0.1, 11.0))
     with pytest.raises(bench.ModelError, match="outside the bisection range"):
         bench.read_delays(tmp_path / "trace.txt", VDD)
 
