@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reads that saw only the
 specification and the plan. A second read of the plan added cases S1 to S4, and a read of the first
-landing added cases R1 to R6.
+landing added cases R1 to R6, and the crossings of the supply and temperature ranges added case C1.
 Each row names the run that covers it. A bench row such as ``comp`` is run
 with ``signoff sim signoff/pipsar.toml comp --corner CORNER`` or as part of
 ``signoff run signoff/pipsar.toml``.
@@ -74,13 +74,15 @@ with ``signoff sim signoff/pipsar.toml comp --corner CORNER`` or as part of
      - A symmetric enable delay swallows the short go-low pulse between
        bits, so the previous bit passes.
      - serious
-     - The enable delay is a one-shot that en low resets within 1 ns. A
-       first cut restarted its ramp but not its detector output, so after
-       the engine's 1.5 ns go-low pulse the latch fired at once; xdl_r now
-       holds the detector output high during reset (doc/notes/core.md).
-     - ``comp`` 5 ns en-low pulse between a 400 mV step and a 0.8 mV step;
-       ``comp`` 1.5 ns en-low pulse, row enable_after_short_reset of
-       signoff/pipsar.toml
+     - The enable delay is a one-shot that en low resets within 1 ns: xrm_r,
+       gated by en itself, restores the ramp and xdl_r clears the detector
+       output. A first cut restarted the ramp but not the detector output,
+       so after a 1.5 ns en-low pulse the latch fired at once
+       (doc/notes/core.md). The engine's own en-low at the core lasts 3.0 to
+       6.8 ns over the crossings.
+     - ``comp`` five bits with en from the engine's release path built from
+       kit cells (en_low_ns, enable_ns); ``comp`` 1.5 ns en-low pulse, row
+       enable_after_short_reset of signoff/pipsar.toml
    * - L4
      - Calibration and reset assume both rails are up.
      - serious
@@ -100,7 +102,7 @@ with ``signoff sim signoff/pipsar.toml comp --corner CORNER`` or as part of
      - The trim step spreads by 1.58 over corners.
      - moderate
      - Step 0.40, 0.33 and 0.49 mV and range 25.1, 20.7 and 30.6 mV at tt,
-       ss_cold and ff_hot on the schematic (``trimdac``). At the four
+       ss_cold and ff_hot on the schematic (``trimdac``). At the 28
        crossings the extracted core gives 0.31 to 0.53 mV and 19.2 to
        33.0 mV (``make crossings``).
      - ``trimdac`` at every corner; ``make crossings``
@@ -112,10 +114,11 @@ with ``signoff sim signoff/pipsar.toml comp --corner CORNER`` or as part of
    * - B5
      - CI time over the CPU limit.
      - moderate
-     - Not met. A fresh-clone CI run took 63.7 minutes and about 470
-       run-minutes on 8 cores (89 minutes and about 606 run-minutes
-       before), with adc runs of 37 to 39 minutes and ripple runs of 30 to
-       31 beside the other benches. The trim bench is dropped, since the
+     - Not met. A fresh-clone CI run took 103.6 minutes and about 780
+       run-minutes on 8 cores with the current core (63.7 minutes and
+       about 470 run-minutes on the core before the enable-delay change),
+       with adc runs of 58 to 61 minutes and ripple runs of 45 to 48 beside
+       the other benches. The trim bench is dropped, since the
        model bench runs the same search; the converter benches hold their
        step to 2 ns instead of 0.5 ns, which saves about a fifth of an adc
        run's CPU time; sndr_nominal reads a cdac bench of 16 s in place of
@@ -245,6 +248,13 @@ with ``signoff sim signoff/pipsar.toml comp --corner CORNER`` or as part of
        and 74.2 degrees at tt, ss_cold and ff_hot and 72 to 77 degrees at the
        crossings (schematic). Without xcc the same bench gives -42 degrees.
      - ``bias_loop``, row bias_loop_margin at every corner
+   * - C1
+     - ss and wcs at 125 C: bits up to 105 ns, 0.8 mV delay 28 ns, a code
+       every other period.
+     - serious
+     - Ramp from a bias-unit copy, xm1-sized detector; push-pull equalized
+       in reset.
+     - rows bit_time, conversion_time; ``make crossings``
    * - L1
      - Wire loads of the drawn core. The schematic allowed 5 fF on s2a, s2b,
        thp and thn and 20 fF on lata and latb. The first extracted core

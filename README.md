@@ -17,46 +17,51 @@ pipsar is a 10-bit, 1 MS/s asynchronous successive-approximation ADC macro for I
 
 ## Results
 
-Every transistor figure below comes from the drawn core's extracted netlist with the cdac, level shifters and engine around it, simulated by `signoff run signoff/pipsar.toml` and `signoff run signoff/core.toml` as `.ci/run` calls them, in a run on a fresh clone of commit "Read sndr_nominal from a cdac bench of about a minute, the cdac's capacitances in the model with the budgeted comparator, in place of a whole nominal model bench run". The model figures come from the model bench in the same run, on parameters that it measured on the extracted core at the same corner and seed. doc/datasheet.md gives the same figures with plots.
+Every transistor figure below comes from the drawn core's extracted netlist with the cdac, level shifters and engine around it, simulated by `signoff run signoff/pipsar.toml` and `signoff run signoff/core.toml` as `.ci/run` calls them, in a `.ci/run` on a fresh clone of commit "Widen the model bench's bisection to 10.2 mV either way of the DC trip point" with an empty HOME. The model figures come from the model bench in the same run, on parameters that it measured on the extracted core at the same corner and seed. doc/datasheet.md gives the same figures with plots.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | code error of eight DC inputs after calibration | at most 2 LSB | 0 | 0 | 0 |
-| first valid code after enable | at most 10 us | 6.28 | 6.24 | 6.35 |
-| power from both rails at 1 MS/s | at most 400 uW | 367 (296 simulated plus the 71 uW engine allowance; vref 9.2 uW beside it) | 312 | 431 |
+| first valid code after enable | at most 10 us | 6.11 | 6.10 | 6.13 |
+| power from both rails at 1 MS/s | at most 400 uW | 382 (311 simulated plus the 71 uW engine allowance; vref 9.3 uW beside it) | 328 | 444 |
+| longest conversion at 1 MS/s, sample falling to ready (the project's own row) | at most 0.85 us | 0.605 | 0.599 | 0.635 |
+| shortest tracking time left of the 1 us period (reported only) |  | 399 ns | 406 ns | 369 ns |
 | mid-scale code shift under 20 mVpp, 10 MHz ripple | at most 1 LSB | 0 | 0 | 0 |
-| residual offset after trim, largest of 5 seeds (model bench: the bisected decision point at the code of the transistors' search) | at most 0.8 mV (stretch 0.4 mV) | 0.35 (0.04 to 0.35) | 0.28 (0.14 to 0.28) | 0.50 (0.13 to 0.50; stretch missed by sample 2) |
-| offset before trim at code 64, 5 seeds (reported only, model bench) | | -0.87 to 3.40 | 0.04 to 2.36 | -3.46 to 3.79 |
+| residual offset after trim, largest of 5 seeds (model bench: the bisected decision point at the code of the transistors' search) | at most 0.8 mV (stretch 0.4 mV) | 0.41 (0.09 to 0.41; stretch missed by sample 1) | 0.18 (0.01 to 0.18) | 0.32 (0.02 to 0.32) |
+| offset before trim at code 64, 5 seeds (reported only, model bench) |  | -0.88 to 1.58 | -0.34 to 1.46 | -3.80 to 1.79 |
 | trim search votes with both rails high (model bench's search) | 0 (the project's own row) | 0 | 0 | 0 |
-| residual offset after a search during a 10 us vdda ramp | at most 0.8 mV (the project's own row) | 0.20 | 0.20 | 0.36 |
-| time from ok to the search start during that ramp | at least 0 (the project's own row) | 1.37 us | 1.24 us | 1.44 us |
-| comparator delay at 0.8 mV (delay_ns, to the third stage's crossing) | at most 25 ns | 22.0 | 23.9 | 22.7 |
-| output latch resolve time after rdy at 0.8 mV (reported only) | | 4.0 | 2.8 | 6.3 |
-| output level before the enable delay ends | at most 0.3 V | 9 uV | 0.29 mV | 23 uV |
-| lower output after the enable delay (the project's own row) | at most 0.3 V | 51 uV | 42 uV | 62 uV |
+| residual offset after a search during a 10 us vdda ramp | at most 0.8 mV (the project's own row) | 0.20 | 0.12 | 0.04 |
+| time from ok to the search start during that ramp | at least 0 (the project's own row) | 1.36 us | 1.23 us | 1.43 us |
+| comparator delay at 0.8 mV (delay_ns, to the third stage's crossing) | at most 25 ns | 13.3 | 15.3 | 20.4 |
+| enable delay, en rising at the core to rdy, after the engine's own en-low (reported only) |  | 52.6 | 51.5 | 54.6 |
+| en low at the core between bits, from the engine's release path (reported only) |  | 4.5 | 5.4 | 4.0 |
+| longest bit, en rising to en rising at the core (the project's own row) | at most 80 ns | 63.6 | 63.0 | 67.0 |
+| output latch resolve time after rdy at 0.8 mV (reported only) |  | 4.0 | 2.9 | 6.0 |
+| output level before the enable delay ends | at most 0.3 V | 36 uV | 23 uV | 47 uV |
+| lower output after the enable delay (the project's own row) | at most 0.3 V | 99 uV | 63 uV | 125 uV |
 | wrong decisions in the comp bench (the project's own row) | 0 | 0 | 0 | 0 |
-| enable delay after a 1.5 ns en-low pulse (the project's own row) | at least 45 ns | 60.9 | 52.8 | 64.7 |
-| highest npn13G2 Vce | at most 1.5 V | 1.15 | 1.19 | 1.09 |
+| enable delay after a 1.5 ns en-low pulse (the project's own row) | at least 45 ns | 55.0 | 54.2 | 56.6 |
+| highest npn13G2 Vce | at most 1.5 V | 1.15 | 1.17 | 1.10 |
 | largest trim step | at most 0.6 mV | 0.40 | 0.33 | 0.49 |
-| largest trim step, 5 mismatch seeds (the project's own row) | at most 0.6 mV | 0.45 (0.41 to 0.45) | 0.37 (0.34 to 0.37) | 0.54 (0.50 to 0.54) |
+| largest trim step, 5 mismatch seeds (the project's own row) | at most 0.6 mV | 0.46 (0.41 to 0.46) | 0.39 (0.34 to 0.39) | 0.54 (0.50 to 0.54) |
 | trim range about code 64 | at least 18 mV | 25.0 | 20.7 | 30.5 |
 | bias start-up to 5% | at most 1 us | 0.48 | 0.56 | 0.40 |
-| bias loop phase margin (the project's own row) | at least 45 degrees | 71.0 | 71.8 | 71.0 |
-| first decision of the analog top for +0.2 V and -0.2 V (the project's own row) | 0 wrong | 0 | | |
-| model SNDR, -1 dBFS sine, worst of 5 seeds (model) | at least 56 dB (stretch 59 dB) | 60.53 (60.53 to 60.62) | 60.66 (60.66 to 60.78) | 60.06 (60.06 to 60.18) |
-| model ENOB, worst of 5 seeds (model) | | 9.76 | 9.78 | 9.69 |
-| Walden figure of merit, P / (2^ENOB fs), with the adc bench's power (model ENOB) | | 422 fJ/step | 354 fJ/step | 524 fJ/step |
-| model SNDR with the cdac's nominal capacitances and the budgeted comparator (the project's own row, for the planted cdac fault; cdac bench, not the converter's SNDR, which the row above gives) | at least 56 dB | 60.95 dB | | |
-| residual after trim, model against transistors, each at its own code, largest of 5 seeds | at most 0.4 mV | 0 (0 in every seed) | 0 (0 in every seed) | 0.455, not met (0 in the other four seeds) |
-| logic bench failures, reset test unknown outputs | 0, 0 | 0 failures in 22890 checks, 0 unknown bits | | |
-| flow: routing and design-rule violations, worst slack slow and fast with a 5% derate | 0, at least 0 ns | 0, 0.106 ns (fast hold; capture setup 1.11 ns slow, 0.49 ns fast) | | |
-| drawn core: DRC errors, LVS, delay at 0.8 mV (signoff/core.toml) | 0, match, at most 25 ns | 0, match, 22.0 | 23.9 | 22.8 |
+| bias loop phase margin (the project's own row) | at least 45 degrees | 71.1 | 71.9 | 71.1 |
+| first decision of the analog top for +0.2 V and -0.2 V (the project's own row) | 0 wrong | 0 |  |  |
+| model SNDR, -1 dBFS sine, worst of 5 seeds (model) | at least 56 dB (stretch 59 dB) | 60.44 (60.44 to 60.60) | 60.67 (60.67 to 60.78) | 60.08 (60.08 to 60.19) |
+| model ENOB, worst of 5 seeds (model) |  | 9.75 | 9.79 | 9.69 |
+| Walden figure of merit, P / (2^ENOB fs), with the adc bench's power (model ENOB) |  | 445 fJ/step | 371 fJ/step | 538 fJ/step |
+| model SNDR with the cdac's nominal capacitances and the budgeted comparator (the project's own row, for the planted cdac fault; cdac bench, not the converter's SNDR, which the row above gives) | at least 56 dB | 60.95 dB |  |  |
+| residual after trim, model against transistors, each at its own code, largest of 5 seeds | at most 0.4 mV | 0.401, not met (0 in the other four seeds) | 0 (0 in every seed) | 0.453, not met (0 in the other four seeds) |
+| logic bench failures, reset test unknown outputs | 0, 0 | 0 failures in 22890 checks, 0 unknown bits |  |  |
+| flow: routing and design-rule violations, worst slack slow and fast with a 5% derate | 0, at least 0 ns | 0, 0.106 ns (fast hold; capture setup 1.11 ns slow, 0.49 ns fast) |  |  |
+| drawn core: DRC errors, LVS, delay at 0.8 mV (signoff/core.toml) | 0, match, at most 25 ns | 0, match, 13.35 | 15.35 | 20.42 |
 
-delay_ns runs from the input step to the crossing of the third stage's outputs thp and thn. The output latch then decides once the enable delay ends, and resolve_ns is the time from rdy to the winning output at half vdda. The rows of the residual, the offset before trim and the two-rail votes read the model bench, whose search is the engine's search on the same circuit, and whose residual is the bisected decision point at the found code. Until the trim bench was dropped they read that bench, which put the residual at the midpoint of two ramp decisions 0.16 mV apart and gave 0.36, 0.36 and 0.52 mV at tt, ss_cold and ff_hot. The adc, ripple and trim_ramp runs start from a 50 ns supply ramp with no operating point and hold their time step to 2 ns, which lets every run finish at every corner, and the model bench's search and bisection hold theirs to 0.5 and 0.25 ns (doc/notes/benches.md). The residual after trim is the decision point, found by the model bench's bisection of real decisions, at the code that the engine's search finds on the transistors, and the offset before trim is the DC trip point at code 64 shifted by the output latch's offset that the same bisection finds at the found code. Every steering pair of the trim DAC switches both sides, from the two outputs of the trim bit's lsup, so a unit's drain keeps its level whichever latch node takes its current (doc/notes/core.md). The bias bench puts the vdda threshold of ok at 2.63, 2.73 and 2.48 V at tt, ss_cold and ff_hot.
+delay_ns runs from the input step to the last crossing of the third stage's outputs thp and thn before the enable delay ends, so it is internal to the core. The output latch then decides once the enable delay ends, and resolve_ns is the time from rdy to the winning output at half vdda. The comp bench drives the core's en from the engine's release path built from kit cells, so en is low between bits for as long as the engine holds it (en_low_ns, 4.5, 5.4 and 4.0 ns at tt, ss_cold and ff_hot); enable_ns runs from en rising at the core to rdy and bit_ns from one rise of en at the core to the next. The enable delay is about the ramp capacitance times the bias resistor, so it follows the preamplifier's bias rather than vdda (doc/notes/core.md). The rows of the residual, the offset before trim and the two-rail votes read the model bench, whose search is the engine's search on the same circuit, and whose residual is the bisected decision point at the found code. Until the trim bench was dropped they read that bench, which put the residual at the midpoint of two ramp decisions 0.16 mV apart and gave 0.36, 0.36 and 0.52 mV at tt, ss_cold and ff_hot. The adc, ripple and trim_ramp runs start from a 50 ns supply ramp with no operating point and hold their time step to 2 ns, which lets every run finish at every corner, and the model bench's search and bisection hold theirs to 0.5 and 0.25 ns (doc/notes/benches.md). The residual after trim is the decision point, found by the model bench's bisection of real decisions, at the code that the engine's search finds on the transistors, and the offset before trim is the DC trip point at code 64 shifted by the output latch's offset that the same bisection finds at the found code. Every steering pair of the trim DAC switches both sides, from the two outputs of the trim bit's lsup, so a unit's drain keeps its level whichever latch node takes its current (doc/notes/core.md). The bias bench puts the vdda threshold of ok at 2.63, 2.73 and 2.48 V at tt, ss_cold and ff_hot.
 
 The adc bench adds 71 uW for the engine, which draws nothing in ngspice: the flow's report_power gives 70.5 uW at 1 MS/s at the typical corner (vectorless, with each comparator rail toggling 11 times a microsecond), above the plan's 20 uW, so the allowance was raised to it. The same 71 uW is in the ss_cold and ff_hot power, where the flow was not asked for the engine's power. The figure of merit uses each corner's adc power and the worst seed's ENOB. The flow gives the engine 4621 um2 of standard cells.
 
-The model's noise is an estimate from .noise (0.125, 0.085 and 0.19 mV rms at tt, ss_cold and ff_hot), because ngspice has no periodic noise analysis and its transient has no device noise. The model's trim table is the DC trip point of every code from the trimdac walk, shifted by the output latch's own offset, which the bench bisects with ten real decisions at the code the transistors found and at the next one up (doc/notes/benches.md). The model's search for the agreement runs without noise, as the transistors' does. In ff_hot seed 2 the transistors' search drops code 56 after three unanimous votes, where the bisection of real decisions at that code keeps it by 0.045 mV. Rerun by hand with offsets at its input, the search puts that decision point near +0.1 mV, and a shorter reset, a primed previous decision and the time since power-up explain only about a third of the difference, and hand reruns at half the time step leave the search at code 55 (doc/notes/benches.md). The model has no term for it, the agreement there is 0.455 mV against 0.4 mV, and the row stands in signoff/pending.
+The model's noise is an estimate from .noise (0.125, 0.085 and 0.19 mV rms at tt, ss_cold and ff_hot), because ngspice has no periodic noise analysis and its transient has no device noise. The model's trim table is the DC trip point of every code from the trimdac walk, shifted by the output latch's own offset, which the bench bisects with twelve real decisions at the code the transistors found and at the next one up (doc/notes/benches.md). The model's search for the agreement runs without noise, as the transistors' does. In tt seed 1 and ff_hot seed 4 the two searches end one code apart, each at a code whose decision point lies within 0.025 mV of zero: at tt seed 1 the transistors end at code 59 and the model at 60, whose bisected decision point is 0.004 mV from zero, and at ff_hot seed 4 the transistors end at code 72, 0.023 mV from zero, and the model at 71. One trim step apart, the agreement there is 0.401 and 0.453 mV against 0.4 mV. An earlier seed of the same kind (ff_hot seed 2 on the core before the enable-delay change) was studied by hand in six recorded attempts, which put a shift of about 0.1 mV between the search's own context and the static bisection that the model has no term for (doc/notes/benches.md), and the row stands in signoff/pending.
 
 The planted faults are each caught by their rows: the comparator's inputs swapped by input_polarity (polarity_errors 4), a block of 64 unit capacitors lost from the P half of bit 8 by sndr_nominal (the cdac bench's SNDR falls to 27.6 dB in a hand run of the patched copy, as the whole model bench's did), the first two votes of each trim bit written to one slot by logic_bench (36 failures), and the vias of the core's substrate and well ties left out by the core's LVS.
 
@@ -106,7 +111,7 @@ When en rises, pd falls and the engine waits for ok and then for two rising edge
 
 Each rising edge of clk ends tracking (sample falls) and starts a conversion. Each bit is timed by the comparator's dual-rail valid (cmp_p or cmp_n), so the engine needs no clock faster than clk. The code transfer is code = floor((vinp - vinn) / 1.5625 mV) + 512, clipped to 0 and 1023, so +0.749 V gives 991 and -0.749 V gives 32.
 
-code changes only when the tenth decision is captured. ready rises on the next falling edge of valid, so code is stable when ready rises. ready stays high until the MSB of the next conversion has been captured, which is at least the comparator's enable delay (45 ns) after the next rising edge of clk. code holds until the tenth decision of that next conversion. When ok falls, ready falls at the next falling edge of clk after the synchronised ok has fallen, so no old code is offered during the hold and the new calibration. Read code at the rising edge of ready, or at any rising edge of clk while ready is high.
+code changes only when the tenth decision is captured. ready rises on the next falling edge of valid, so code is stable when ready rises. ready stays high until the MSB of the next conversion has been captured, which is at least the comparator's enable delay after the next rising edge of clk (51.5 to 54.6 ns at the signoff corners and 43.7 ns at the shortest of the crossings swept). code holds until the tenth decision of that next conversion. When ok falls, ready falls at the next falling edge of clk after the synchronised ok has fallen, so no old code is offered during the hold and the new calibration. Read code at the rising edge of ready, or at any rising edge of clk while ready is high.
 
 ## Benches
 
@@ -114,24 +119,24 @@ Each row of the specification is printed by one bench. Every bench takes its sup
 
 | Bench | Deck | What it runs | Figures | Wall time of one run in CI |
 |---|---|---|---|---|
-| adc | benches/adc.sp, benches/adc_post.py | pipsar_analog with the engine through d_cosim, inputs through 50 ohm, vref behind 10 ohm with 100 nF, a full-scale 490 kHz sine until calibration ends, then the centres of codes 32, 169, 306, 443, 580, 717, 854 and 991 in turn at 1 MS/s | code_error_lsb, first_code_us, power_uw (with the 71 uW engine allowance from vdd added), vref_power_uw | 37 to 39 minutes |
-| ripple | benches/ripple.sp, benches/ripple_post.py | the same converter at the centre of code 512, three conversions on a quiet vdda, then one at each of three phases of a 20 mVpp, 10 MHz square ripple with 2 ns edges | code_shift_lsb, quiet_code | 30 to 31 minutes |
-| trim_ramp | benches/trim_ramp.sp, benches/trim_post.py --ramp | core with level shifters and the engine, both inputs from vcm through the top-plate switch and loaded by 6.3 pF, vdda rising from 0 over 10 us while en is high and clk runs, the engine's search, then one decision every 120 ns while the input ramps up and down at the found code | residual_mv, cal_wait_us (ok rising to cal rising), cal_vdda_v, two_rail_votes | 7 to 9 minutes |
-| polarity | benches/polarity.sp | pipsar_analog with its controls held by sources, one MSB decision after sampling +0.2 V and one after -0.2 V | polarity_errors | 3.4 minutes |
-| comp | benches/comp.sp | core, 400 mV to 0.8 mV steps both ways with a 5 ns en-low pulse, 0 V and 50 uV, a 1.5 ns en-low pulse, a vdda step while en is high, power-up and power-down with an overdrive | delay_ns, resolve_ns, null_leak_v, both_high_v, wrong_decisions, vce_max_v, enable_short_ns | 2 to 4.4 minutes |
-| trimdac | benches/trimdac.sp | core at DC, trip point at each of the 128 trim codes | step_mv, range_mv | 1.1 to 2.5 minutes, five mismatch seeds at each corner besides the nominal run |
-| bias_loop | benches/bias_loop.py | bias core with its loop opened at the gate of xm2 (found by its nets in the drawn core), voltage and current injection (Middlebrook), 1 Hz to 100 GHz | phase_margin_deg, unity_gain_mhz, loop_gain_db | 11 to 27 seconds |
-| bias | benches/bias.sp | power-up from pd, and a 10 us ramp of vdda | startup_us, ok_vdda_v | 3 seconds |
-| model | benches/model.py with its decks in benches/model/, model/ | at each corner and seed: the trim DAC's DC trip point at every code (trip.sp, the trimdac walk), the cdac unit capacitances (caps.sp), the comparator's input-referred noise from .noise and its input capacitance (noise.sp), the engine's trim search on the transistor core with the core's level shifters, both inputs from vcm through the top-plate switch and loaded by 6.3 pF (search.sp), the decision point by a bisection of ten real decisions at the found code and the next one up and the delay at eight overdrives (delay.sp); then the real-number model on these parameters, its own search and a -1 dBFS coherent sine of 8192 conversions | sndr_db, agreement_mv, transistor_residual_mv, model_residual_mv, offset_mv (decision point at code 64), two_rail_votes (search votes taken while both rails were high), enob, model_code, transistor_code, noise_mv, latch_shift_mv, delay_ns | 9 to 16 minutes (tt 10.5 to 15, ss_cold 15 to 16, ff_hot 9 to 10) |
-| cdac | benches/cdac_sndr.py with the model bench's caps.sp, model/ | the cdac unit capacitances at the corner (caps.sp), then the real-number model on them with the comparator that the architecture budgets (no offset, the 0.42 mV trim step, no noise, every decision within a 50 ns enable delay, 140 fF on each top plate) converting the model bench's -1 dBFS sine; the short run behind the planted cdac fault | sndr_db, enob, model_code | 16 seconds |
-| logic | benches/logic.py, tests/logic/ | the engine inside the model in Verilator, a self-checking bench of calibrations, conversions, en, rst_n and ok dropped mid-way and the ready and code timing, then the reset test in Icarus | failures, reset_unknowns | 30 seconds |
-| flow | flow/flow.py | the kit's OpenROAD-flow-scripts flow on sar_engine through routing, then OpenSTA on the routed design at the slow and the fast corner alone with a 5% derate, and report_power at the typical corner | violations, worst_slack_ns, capture_setup_slack_ns, area_um2, power_uw | 80 seconds |
+| adc | benches/adc.sp, benches/adc_post.py | pipsar_analog with the engine through d_cosim, inputs through 50 ohm, vref behind 10 ohm with 100 nF, a full-scale 490 kHz sine until calibration ends, then the centres of codes 32, 169, 306, 443, 580, 717, 854 and 991 in turn at 1 MS/s | code_error_lsb, first_code_us, power_uw (with the 71 uW engine allowance from vdd added), vref_power_uw, conversion_us (longest, sample falling to ready), tracking_us (shortest, sample rising to its next fall) | 58 to 61 minutes |
+| ripple | benches/ripple.sp, benches/ripple_post.py | the same converter at the centre of code 512, three conversions on a quiet vdda, then one at each of three phases of a 20 mVpp, 10 MHz square ripple with 2 ns edges | code_shift_lsb, quiet_code | 45 to 48 minutes |
+| trim_ramp | benches/trim_ramp.sp, benches/trim_post.py --ramp | core with level shifters and the engine, both inputs from vcm through the top-plate switch and loaded by 6.3 pF, vdda rising from 0 over 10 us while en is high and clk runs, the engine's search, then one decision every 120 ns while the input ramps up and down at the found code | residual_mv, cal_wait_us (ok rising to cal rising), cal_vdda_v, two_rail_votes | 12 to 14.5 minutes |
+| polarity | benches/polarity.sp | pipsar_analog with its controls held by sources, one MSB decision after sampling +0.2 V and one after -0.2 V | polarity_errors | 5.1 minutes |
+| comp | benches/comp.sp | core with its inputs on 6.5 pF top plates behind 40 ohm, en from the engine's release path built from kit cells (the OR of the two rails, three delay cells, the taken and released flops, XNOR and AND) through sg13g2_buf_2 and lsup, five bits back to back from +400 mV to -0.8 mV, -400 mV, +0.8 mV and +400 mV about the trip point, each step set on the edge that toggles taken; then 0 V and 50 uV, a 1.5 ns en-low pulse, a vdda step while en is high, power-up and power-down with an overdrive | delay_ns, enable_ns, en_low_ns, bit_ns, resolve_ns, null_leak_v, both_high_v, wrong_decisions, vce_max_v, enable_short_ns, idle_ua | 4.4 to 4.7 minutes |
+| trimdac | benches/trimdac.sp | core at DC, trip point at each of the 128 trim codes | step_mv, range_mv | 1.7 to 3.6 minutes, five mismatch seeds at each corner besides the nominal run |
+| bias_loop | benches/bias_loop.py | bias core with its loop opened at the gate of xm2 (found by its nets in the drawn core), voltage and current injection (Middlebrook), 1 Hz to 100 GHz | phase_margin_deg, unity_gain_mhz, loop_gain_db | 18 to 47 seconds |
+| bias | benches/bias.sp | power-up from pd, and a 10 us ramp of vdda | startup_us, ok_vdda_v | 4 to 5 seconds |
+| model | benches/model.py with its decks in benches/model/, model/ | at each corner and seed: the trim DAC's DC trip point at every code (trip.sp, the trimdac walk), the cdac unit capacitances (caps.sp), the comparator's input-referred noise from .noise and its input capacitance (noise.sp), the engine's trim search on the transistor core with the core's level shifters, both inputs from vcm through the top-plate switch and loaded by 6.3 pF (search.sp), the decision point by a bisection of twelve real decisions at the found code and the next one up, over 10.2 mV either way of the DC trip point and the delay at eight overdrives (delay.sp); then the real-number model on these parameters, its own search and a -1 dBFS coherent sine of 8192 conversions | sndr_db, agreement_mv, transistor_residual_mv, model_residual_mv, offset_mv (decision point at code 64), two_rail_votes (search votes taken while both rails were high), enob, model_code, transistor_code, noise_mv, latch_shift_mv, delay_ns | 16 to 33 minutes (tt 18 to 24, ss_cold 30 to 33, ff_hot 16 to 17) |
+| cdac | benches/cdac_sndr.py with the model bench's caps.sp, model/ | the cdac unit capacitances at the corner (caps.sp), then the real-number model on them with the comparator that the architecture budgets (no offset, the 0.42 mV trim step, no noise, every decision within a 50 ns enable delay, 140 fF on each top plate) converting the model bench's -1 dBFS sine; the short run behind the planted cdac fault | sndr_db, enob, model_code | 24 seconds |
+| logic | benches/logic.py, tests/logic/ | the engine inside the model in Verilator, a self-checking bench of calibrations, conversions, en, rst_n and ok dropped mid-way and the ready and code timing, then the reset test in Icarus | failures, reset_unknowns | 39 seconds |
+| flow | flow/flow.py | the kit's OpenROAD-flow-scripts flow on sar_engine through routing, then OpenSTA on the routed design at the slow and the fast corner alone with a 5% derate, and report_power at the typical corner | violations, worst_slack_ns, capture_setup_slack_ns, area_um2, power_uw | 127 seconds |
 
-The trimdac and model benches run five fixed mismatch seeds at each corner besides, for trimdac at every corner, the nominal run, and every other bench one run at each corner (polarity and cdac at tt only). The times in the table are the wall times of each run in the CI run that made the results above, a `.ci/run` on a fresh clone with an empty HOME, each ngspice on one thread with up to eight runs sharing the eight cores, and up to four hand runs of the model bench's decks beside them in its first 20 minutes. That .ci/run took 63.7 minutes (3824 s): the converter's spec check 59 minutes and its planted faults 3.4 minutes, with signoff/core.toml beside them. Its runs added up to about 470 run-minutes (spec about 457, faults about 4, the core about 7), and `time` gave 436 minutes of user CPU. The CI run before the trim bench was dropped took 89 minutes and, in the CI run before that, about 606 run-minutes, when the trim bench still ran fifteen seeds of 10 to 11 minutes, the adc, ripple and trim_ramp runs held their step to 0.5 ns, a whole nominal model run at tt fed sndr_nominal and ran again for the cdac fault, and the two configurations ran one after the other. The budget of 30 minutes and 200 run-minutes is still far off: an adc run alone takes longer than 30 minutes beside the others, the fifteen model runs take about 186 run-minutes, and on a machine with two cores about 470 run-minutes would take about four hours, beyond CI's 120-minute limit; ci_time stands in `signoff/pending`. signoff/pipsar.toml doubles every time-out (patience = 2) so that a converter run beside the others is not cut off. The planted faults rerun the polarity bench, the cdac bench at tt and the logic bench. Until sndr_nominal read the cdac bench, it read a nominal model bench run at tt, the only model run that no other row needed, and it ran again for the cdac fault (about 620 s of CPU each time in a hand run at tt).
+The trimdac and model benches run five fixed mismatch seeds at each corner besides, for trimdac at every corner, the nominal run, and every other bench one run at each corner (polarity and cdac at tt only). The times in the table are the wall times of each run in the CI run that made the results above, a `.ci/run` on a fresh clone with an empty HOME, each ngspice on one thread with eight runs sharing the eight cores, one to four hand runs beside them in its first 15 minutes and one hand run of the adc deck in its last 45. That .ci/run took 103.6 minutes and 714 minutes of user CPU by `time`, the converter's spec check 5854 s and its planted faults 263 s, with signoff/core.toml beside them (spec 622 s); its runs added up to about 780 run-minutes. The adc runs took 37 to 39 minutes in the CI run before the enable-delay change. A model seed's search deck now takes 316 to 377 s of CPU and its delay deck 439 to 1185 s (tt sample 1, ss_cold sample 1 and ff_hot sample 1), against 214 to 265 s and 256 to 653 s on the core before that change (doc/notes/benches.md, sixth round); two more bisection cycles at each code add about a tenth to the delay deck's simulated time, and why the rest of the increase comes with the new core was not investigated. The budget of 30 minutes and 200 run-minutes is far off: an adc run alone takes longer than 30 minutes, and on a machine with two cores about 780 run-minutes would take about six and a half hours, beyond CI's 120-minute limit; ci_time stands in `signoff/pending`. signoff/pipsar.toml doubles every time-out (patience = 2) so that a converter run beside the others is not cut off; the adc runs ended about 20 minutes inside their 80. The planted faults rerun the polarity bench, the cdac bench at tt and the logic bench.
 
 ## Layout
 
-The core (bias, trim DAC and comparator) is drawn by layout/core.py, a klayout.db script that places the kit's PCells row by row from a table and wires each net on Metal3 tracks with Metal2 straps and Metal4 risers. The output latch and third-stage rows are wired as mirror images of themselves, so the paired nets see equal coupling. `make layout` writes build/layout/core.gds, and `make picture` redraws doc/core_layout.png from it. The core is 144.5 um by 648.0 um (0.094 mm2). signoff/core.toml checks it on its own (DRC in the kit's KLayout deck, LVS, and core_delay on the extracted core), and signoff/pipsar.toml simulates its extracted netlist in every converter and comparator bench. doc/notes/layout.md gives the floorplan, the matching and the failures met.
+The core (bias, trim DAC and comparator) is drawn by layout/core.py, a klayout.db script that places the kit's PCells row by row from a table and wires each net on Metal3 tracks with Metal2 straps and Metal4 risers. The output latch and third-stage rows are wired as mirror images of themselves, so the paired nets see equal coupling. `make layout` writes build/layout/core.gds, and `make picture` redraws doc/core_layout.png from it. The core is 144.5 um by 654.8 um (0.095 mm2). signoff/core.toml checks it on its own (DRC in the kit's KLayout deck, LVS, and core_delay on the extracted core), and signoff/pipsar.toml simulates its extracted netlist in every converter and comparator bench. doc/notes/layout.md gives the floorplan, the matching and the failures met.
 
 The planted layout fault floating_ties (tests/faults/floating_ties.patch) leaves out the Via1 of every substrate and well tie, and LVS catches it.
 
@@ -149,20 +154,46 @@ Each script exits with 0 when clean, 1 on a violation and 2 when it cannot run (
 
 ## Sweeps outside CI
 
-`make -k crossings` runs the comp, trimdac, bias and bias_loop benches, and two seeds of the model bench, at four crossings defined in benches/crossings/crossings.toml. Each crossing pairs a transistor corner with passives of the other side: ss_hot (ss, 125 C, 1.14 V, 3.0 V, bcs), ff_cold (ff, -55 C, 1.26 V, 3.6 V, wcs), ff_hot_low (ff, 125 C, 1.14 V, 3.0 V, wcs) and ss_cold_high (ss, -55 C, 1.14 V, 3.6 V, bcs). `signoff sim` takes no fewer than two samples, so the model part runs two seeds. `make -k mismatch-30` runs the model and trimdac benches with 30 fixed seeds at tt and prints the offset sigma and largest offset, the worst residual and the worst step.
+benches/crossings/crossings.toml defines 28 crossings besides the three signoff corners. Its grid takes every crossing of vdd (1.14 and 1.26 V), vdda (3.0 and 3.6 V) and temperature (-55 and 125 C) with tt, ss and ff devices, each with the passives of its own side (typical, wcs with ss, bcs with ff), and is named like ss_hot_1v14_3v6. Four more pair the devices with passives of the other side: ss_hot (ss, 125 C, 1.14 V, 3.0 V, bcs), ff_cold (ff, -55 C, 1.26 V, 3.6 V, wcs), ff_hot_low (ff, 125 C, 1.14 V, 3.0 V, wcs) and ss_cold_high (ss, -55 C, 1.14 V, 3.6 V, bcs). `make -k crossings` runs the comp, trimdac, bias and bias_loop benches at all 28 (`make crossings-blocks`), two seeds of the model bench at the four passive-against crossings (`make crossings-trim`; `signoff sim` takes no fewer than two samples), and the whole converter at ss_hot_1v14_3v6 (`make crossings-adc`), where slow devices at 125 C with the wcs passives make the longest bits at the high vdda. `make -k mismatch-30` runs the model and trimdac benches with 30 fixed seeds at tt and prints the offset sigma and largest offset, the worst residual and the worst step.
 
-The crossings below come from `make -k crossings` on the drawn core (extracted layout), the core as committed with this README, when the trim seeds still came from the trim bench, which the model bench has since replaced. The model bench has not been run at the crossings.
+The comp, trimdac, bias and bias_loop figures below come from `signoff sim benches/crossings/crossings.toml` with those benches at all 28 crossings, on the drawn core (extracted layout) as committed with this README, the comp bench in one run and the other three in another, with --samples 0. The comp bench's columns are delay_ns, enable_ns, bit_ns, en_low_ns and enable_short_ns. ss_cold_1v14_3v0 is the ss_cold corner and ff_hot_1v26_3v6 the ff_hot corner.
 
-| Crossing | trimdac step, range | bias start-up, ok threshold | bias loop margin | comp | trim, two seeds |
-|---|---|---|---|---|---|
-| ss_hot | 0.53, 33.0 mV | 0.39 us, 2.88 V | 71.5 deg | no figures: the 1.5 ns en-low pulse does not reach the comparator through the level shifter, so no enable delay follows it (before it, delay 20.2 ns, enable delay 61.9 ns, no wrong decision) | codes 66 and 60, residuals 0.04 and 0.12 mV |
-| ff_cold | 0.31, 19.2 mV | 0.54 us, 2.38 V | 71.3 deg | delay 24.5 ns, enable delay 80.6 ns and 74.9 ns after the short reset, no wrong decision, Vce at most 1.10 V | codes 63 and 66, residuals 0.20 and 0.04 mV |
-| ff_hot_low | 0.44, 27.3 mV | 0.46 us, 2.29 V | 73.6 deg | no figures, as at ss_hot; before it, delay 29.3 ns against 25 ns, an enable delay of 89 ns, and 7 wrong decisions, because both outputs are still low when en falls 95 ns after it rose | no figures: at about 97 ns a comparison the search ends at 3.60 us, after the bench's strobe train takes over at 3.5 us |
-| ss_cold_high | 0.37, 23.1 mV | 0.43 us, 2.86 V | 68.7 deg | no figures, as at ss_hot; before it, delay 18.4 ns and no wrong decision | codes 64 and 65, residuals 0.20 and 0.12 mV |
+| Crossing | delay at 0.8 mV (ns) | enable delay (ns) | bit (ns) | en low at the core (ns) | enable delay after the 1.5 ns pulse (ns) | trim step, range | bias start-up, ok threshold | bias loop margin (deg) |
+|---|---|---|---|---|---|---|---|---|
+| ss_hot | 15.4 | 49.8 | 69.0 | 6.7 | none, the pulse does not pass lsup | 0.53, 33.0 mV | 0.39 us, 2.88 V | 71.6 |
+| ff_cold | 19.6 | 56.4 | 63.2 | 3.0 | 59.1 | 0.31, 19.2 mV | 0.54 us, 2.38 V | 71.4 |
+| ff_hot_low | 24.1 | 64.2 | 78.7 | 4.8 | none, the pulse does not pass lsup | 0.44, 27.3 mV | 0.46 us, 2.29 V | 73.7 |
+| ss_cold_high | 13.4 | 43.7 | 55.0 | 5.1 | 45.6 | 0.37, 23.1 mV | 0.43 us, 2.86 V | 68.8 |
+| tt_cold_1v14_3v0 | 12.7 | 48.7 | 58.3 | 4.4 | 51.3 | 0.33, 20.8 mV | 0.50 us, 2.61 V | 70.5 |
+| tt_cold_1v14_3v6 | 13.4 | 49.6 | 58.6 | 4.2 | 52.7 | 0.33, 21.0 mV | 0.35 us, no value: the vdda ramp stopped | 70.2 |
+| tt_cold_1v26_3v0 | 11.8 | 49.0 | 57.7 | 3.7 | 51.2 | 0.33, 20.8 mV | 0.50 us, 2.61 V | 70.5 |
+| tt_cold_1v26_3v6 | 16.1 | 50.0 | 57.9 | 3.5 | 52.6 | 0.33, 21.0 mV | 0.35 us, no value: the vdda ramp stopped | 70.2 |
+| tt_hot_1v14_3v0 | 14.8 | 56.6 | 73.1 | 5.6 | none, the pulse does not pass lsup | 0.48, 29.9 mV | 0.43 us, 2.57 V | 72.7 |
+| tt_hot_1v14_3v6 | 21.2 | 57.7 | 72.7 | 5.3 | none, the pulse does not pass lsup | 0.48, 30.2 mV | 0.41 us, 2.57 V | 72.4 |
+| tt_hot_1v26_3v0 | 17.4 | 56.9 | 72.5 | 5.1 | none, the pulse does not pass lsup | 0.48, 29.9 mV | 0.43 us, 2.57 V | 72.7 |
+| tt_hot_1v26_3v6 | 21.8 | 58.1 | 72.0 | 4.7 | none, the pulse does not pass lsup | 0.48, 30.2 mV | 0.41 us, 2.57 V | 72.4 |
+| ss_cold_1v14_3v0 | 15.3 | 51.5 | 63.0 | 5.4 | 54.2 | 0.33, 20.7 mV | 0.56 us, 2.73 V | 71.9 |
+| ss_cold_1v14_3v6 | 16.4 | 52.4 | 63.3 | 5.2 | none, the pulse does not pass lsup | 0.33, 20.9 mV | 0.55 us, 2.72 V | 71.6 |
+| ss_cold_1v26_3v0 | 14.2 | 52.0 | 61.9 | 4.6 | 54.4 | 0.33, 20.7 mV | 0.56 us, 2.73 V | 71.9 |
+| ss_cold_1v26_3v6 | 14.7 | 52.9 | 62.1 | 4.3 | 56.1 | 0.33, 20.9 mV | 0.55 us, 2.72 V | 71.6 |
+| ss_hot_1v14_3v0 | 17.8 | 59.9 | 78.6 | 6.8 | none, the pulse does not pass lsup | 0.48, 29.8 mV | 0.45 us, 2.68 V | 73.8 |
+| ss_hot_1v14_3v6 | 18.7 | 60.9 | 78.2 | 6.4 | none, the pulse does not pass lsup | 0.48, 30.1 mV | 0.43 us, 2.67 V | 73.6 |
+| ss_hot_1v26_3v0 | 16.5 | 60.2 | 77.6 | 6.0 | none, the pulse does not pass lsup | 0.48, 29.8 mV | 0.45 us, 2.68 V | 73.8 |
+| ss_hot_1v26_3v6 | 22.3 | 61.4 | 77.0 | 5.6 | none, the pulse does not pass lsup | 0.48, 30.1 mV | 0.43 us, 2.67 V | 73.6 |
+| ff_cold_1v14_3v0 | 10.4 | 45.7 | 53.9 | 3.5 | 47.8 | 0.33, 20.9 mV | 0.41 us, 2.51 V | 68.9 |
+| ff_cold_1v14_3v6 | 14.0 | 46.7 | 54.5 | 3.4 | 49.2 | 0.34, 21.2 mV | 0.31 us, no value: the vdda ramp stopped | 68.6 |
+| ff_cold_1v26_3v0 | 10.0 | 45.9 | 53.5 | 3.2 | 47.7 | 0.33, 20.9 mV | 0.41 us, 2.51 V | 68.9 |
+| ff_cold_1v26_3v6 | 15.2 | 47.0 | 54.0 | 3.0 | 49.2 | 0.34, 21.2 mV | 0.39 us, 2.51 V | 68.6 |
+| ff_hot_1v14_3v0 | 17.0 | 53.1 | 67.9 | 4.8 | none, the pulse does not pass lsup | 0.48, 30.2 mV | 0.41 us, 2.48 V | 71.4 |
+| ff_hot_1v14_3v6 | 20.1 | 54.3 | 67.6 | 4.4 | none, the pulse does not pass lsup | 0.49, 30.5 mV | 0.40 us, 2.48 V | 71.1 |
+| ff_hot_1v26_3v0 | 17.6 | 53.3 | 67.5 | 4.4 | none, the pulse does not pass lsup | 0.48, 30.2 mV | 0.41 us, 2.48 V | 71.4 |
+| ff_hot_1v26_3v6 | 20.4 | 54.6 | 67.0 | 4.0 | 56.6 | 0.49, 30.5 mV | 0.40 us, 2.48 V | 71.1 |
 
-The enable delay follows the bias current and the ramp capacitor, so the wcs passives lengthen it. At ff_cold and ff_hot_low it exceeds the 65 ns that the conversion budget allows, and at ff_hot_low ten decisions of about 100 ns each would no longer fit in the 1 us conversion period. Neither crossing is a signoff corner, and the converter was not simulated there.
+Every crossing meets the 25 ns delay at 0.8 mV, with 0.9 ns to spare at ff_hot_low, and the 80 ns of the project's bit_time row, with 1.3 ns to spare there; no comp decision is wrong and the highest npn13G2 Vce is 1.24 V (ss_cold_high). The 1.5 ns en-low pulse of the project's row enable_after_short_reset does not pass lsup at every 125 C crossing but ff_hot_1v26_3v6 and at ss_cold_1v14_3v6, so no enable delay follows it there; the engine's own en-low at the core is 3.0 to 6.8 ns. At tt_cold_1v14_3v6, tt_cold_1v26_3v6 and ff_cold_1v14_3v6 the bias bench's 10 us vdda ramp stopped with 'timestep too small' at the inner node of the pd buffer, so ok_vdda_v has no value there; its start-up from pd ran. Both stand in `signoff/pending` under crossings.
 
-`make -k mismatch-30` was run on the drawn core (extracted layout), the core as committed with this README, at tt, when its offset and residual rows still came from the trim bench. It has not been rerun with the model bench.
+The whole converter at ss_hot_1v14_3v6 (`make crossings-adc`; this run was the same deck run by hand with ngspice, since the signoff run of it was cut off by its time-out on a loaded machine) gives a code error of 0 LSB at all eight inputs, a first code 6.24 us after enable, conversions of at most 0.737 us from sample falling to ready and at least 270 ns of tracking in each 1 us period, against conversions of 1.012 us and a code only every other period on the core before the enable-delay change (doc/notes/core.md).
+
+`make -k mismatch-30` was last run at tt on an earlier drawn core (extracted layout), before the enable-delay change of doc/notes/core.md and while its offset and residual rows still came from the trim bench. It has not been rerun since, on the model bench or on the current core.
 
 | Figure over 30 seeds | Value |
 |---|---|

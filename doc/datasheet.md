@@ -48,28 +48,28 @@ The figures below say where each comes from: the extracted core (the drawn core'
 
 ## Performance
 
-The rows of the specification and their figures follow. Transistor figures come from `signoff run signoff/pipsar.toml` and `signoff run signoff/core.toml` as `.ci/run` calls them, on a fresh clone of commit "Read sndr_nominal from a cdac bench of about a minute, the cdac's capacitances in the model with the budgeted comparator, in place of a whole nominal model bench run", with the drawn core's extracted netlist. Model figures come from the model bench in the same run: the real-number model on parameters that the bench measured on the extracted core at the same corner and mismatch seed. Its noise is an estimate from .noise, because ngspice has no periodic noise analysis and its transient has no device noise. Rows with five seeds give the worst seed, with the range in parentheses.
+The rows of the specification and their figures follow. Transistor figures come from `signoff run signoff/pipsar.toml` and `signoff run signoff/core.toml` as `.ci/run` calls them, in a `.ci/run` on a fresh clone of commit "Widen the model bench's bisection to 10.2 mV either way of the DC trip point", with the drawn core's extracted netlist. Model figures come from the model bench in the same run: the real-number model on parameters that the bench measured on the extracted core at the same corner and mismatch seed. Its noise is an estimate from .noise, because ngspice has no periodic noise analysis and its transient has no device noise. Rows with five seeds give the worst seed, with the range in parentheses.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
 | Codes of eight DC inputs across ±0.75 V after calibration, error | at most ±2 LSB | 0 | 0 | 0 | extracted core, adc bench |
-| Residual offset after trim at the code the search finds, 5 seeds | at most 0.8 mV | 0.35 (0.04 to 0.35) | 0.28 (0.14 to 0.28) | 0.50 (0.13 to 0.50) | extracted core, model bench |
-| Residual offset after trim, stretch | at most 0.4 mV | met | met | missed by one seed (0.50) | extracted core, model bench |
-| Offset before trim at code 64, 5 seeds | reported | -0.87 to 3.40 mV | 0.04 to 2.36 mV | -3.46 to 3.79 mV | extracted core, model bench |
-| Calibration finished and first valid code, from enable | at most 10 us | 6.28 | 6.24 | 6.35 | extracted core, adc bench |
+| Residual offset after trim at the code the search finds, 5 seeds | at most 0.8 mV | 0.41 (0.09 to 0.41) | 0.18 (0.01 to 0.18) | 0.32 (0.02 to 0.32) | extracted core, model bench |
+| Residual offset after trim, stretch | at most 0.4 mV | missed by one seed (0.41) | met | met | extracted core, model bench |
+| Offset before trim at code 64, 5 seeds | reported | -0.88 to 1.58 mV | -0.34 to 1.46 mV | -3.80 to 1.79 mV | extracted core, model bench |
+| Calibration finished and first valid code, from enable | at most 10 us | 6.11 | 6.10 | 6.13 | extracted core, adc bench |
 | Mid-scale code shift under a 20 mVpp, 10 MHz square ripple on vdda | at most 1 LSB | 0 | 0 | 0 | extracted core, ripple bench |
-| Comparator delay at 0.8 mV overdrive | at most 25 ns | 22.0 | 23.9 | 22.7 | extracted core, comp bench (22.0, 23.9, 22.8 in signoff/core.toml) |
-| Power from both rails at 1 MS/s | at most 400 uW at tt | 367 | 312 | 431 | extracted core, adc bench, with 71 uW for the engine from the flow |
-| Model SNDR, -1 dBFS coherent sine, 5 seeds | at least 56 dB | 60.53 (60.53 to 60.62) | 60.66 (60.66 to 60.78) | 60.06 (60.06 to 60.18) | model |
+| Comparator delay at 0.8 mV overdrive | at most 25 ns | 13.3 | 15.3 | 20.4 | extracted core, comp bench (13.35, 15.35, 20.42 in signoff/core.toml) |
+| Power from both rails at 1 MS/s | at most 400 uW at tt | 382 | 328 | 444 | extracted core, adc bench, with 71 uW for the engine from the flow |
+| Model SNDR, -1 dBFS coherent sine, 5 seeds | at least 56 dB | 60.44 (60.44 to 60.60) | 60.67 (60.67 to 60.78) | 60.08 (60.08 to 60.19) | model |
 | Model SNDR, stretch | at least 59 dB | met | met | met | model |
-| Model ENOB, worst seed | | 9.76 | 9.78 | 9.69 | model |
-| Walden figure of merit, P / (2^ENOB fs) | | 422 fJ/step | 354 fJ/step | 524 fJ/step | model ENOB, adc power |
-| Residual after trim, model against transistors, each at its own code, 5 seeds | at most 0.4 mV | 0 | 0 | 0.455, not met | model and extracted core, model bench |
+| Model ENOB, worst seed | | 9.75 | 9.79 | 9.69 | model |
+| Walden figure of merit, P / (2^ENOB fs) | | 445 fJ/step | 371 fJ/step | 538 fJ/step | model ENOB, adc power |
+| Residual after trim, model against transistors, each at its own code, 5 seeds | at most 0.4 mV | 0.401, not met | 0 | 0.453, not met | model and extracted core, model bench |
 | Trim step, input-referred, largest | at most 0.6 mV | 0.40 | 0.33 | 0.49 | extracted core, trimdac bench |
-| Trim step under mismatch, largest of 5 seeds | at most 0.6 mV | 0.45 | 0.37 | 0.54 | extracted core, trimdac bench |
+| Trim step under mismatch, largest of 5 seeds | at most 0.6 mV | 0.46 | 0.39 | 0.54 | extracted core, trimdac bench |
 | Trim range on either side of code 64 | at least 18 mV | 25.0 | 20.7 | 30.5 | extracted core, trimdac bench |
-| Highest npn13G2 collector-emitter voltage | at most 1.5 V | 1.15 | 1.19 | 1.09 | extracted core, comp bench |
-| Dual-rail outputs before the enable delay ends | at most 0.3 V | 9 uV | 0.29 mV | 23 uV | extracted core, comp bench |
+| Highest npn13G2 collector-emitter voltage | at most 1.5 V | 1.15 | 1.17 | 1.10 | extracted core, comp bench |
+| Dual-rail outputs before the enable delay ends | at most 0.3 V | 36 uV | 23 uV | 47 uV | extracted core, comp bench |
 | Bias within 5% after power-up | at most 1 us | 0.48 | 0.56 | 0.40 | extracted core, bias bench |
 
 Corners: tt is 1.2 V, 3.3 V and 27 C; ss_cold is the ss devices at 1.14 V, 3.0 V and -55 C with the high-resistance, high-capacitance and slow HBT passives (wcs); ff_hot is the ff devices at 1.26 V, 3.6 V and 125 C with the bcs passives.
@@ -78,10 +78,10 @@ The model is the real-number SystemVerilog model in model/ run in Verilator, wit
 
 ### Not met
 
-- Model agreement at ff_hot seed 2: 0.455 mV against 0.4 mV. The transistors' search drops code 56 with three unanimous cmp_n votes, while a bisection of real decisions at code 56 keeps it by 0.045 mV. Rerun by hand with offsets at its input, the search puts the decision point of code 56 near +0.1 mV; a shorter reset, a primed previous decision and the time since power-up move the bisection only to -0.010 mV (doc/notes/benches.md, fifth attempt). Hand reruns at half the step put the search at code 55 again and the bisection's margin at about 0.015 mV, so the time step is not the cause (sixth attempt). The model has no term for this shift of about 0.1 mV inside the search. The other 14 runs agree exactly, and the residual at the transistors' code (0.50 mV) meets the residual row.
-- Stretch residual after trim (0.4 mV): missed by one ff_hot seed (sample 2) at 0.50 mV.
-- CI time: 63.7 minutes and about 470 run-minutes in the run that made these figures, against 30 minutes and 200 CPU-minutes, down from 89 minutes and about 606 run-minutes before the trim bench was dropped, the converter benches' step was held to 2 ns, sndr_nominal moved to the cdac bench and CI started the two configurations together.
-- At two crossings outside the signoff corners, ff_cold (ff, -55 C, 1.26 V, 3.6 V) and ff_hot_low (ff, 125 C, 1.14 V, 3.0 V), both with wcs passives, the enable delay exceeds 65 ns, and at ff_hot_low ten decisions no longer fit in 1 us. The README lists the crossings.
+- Model agreement at tt seed 1 (0.401 mV) and ff_hot seed 4 (0.453 mV), against 0.4 mV. In each the model's search and the transistors' end one code apart, at a code whose decision point lies within 0.025 mV of zero (0.004 mV at code 60 in tt seed 1, 0.023 mV at code 72 in ff_hot seed 4), so the last bit follows a shift of the decision point inside the search that the model has no term for. Six hand attempts on an earlier seed of the same kind put that shift near 0.1 mV (doc/notes/benches.md). The other 13 runs agree exactly, and the transistors' residual meets the residual row in every seed.
+- Stretch residual after trim (0.4 mV): missed by tt seed 1 at 0.41 mV, where the transistors' search ended at code 59 and code 60 lies 0.004 mV from zero.
+- CI time: 103.6 minutes and about 780 run-minutes on 8 cores in the run that made these figures, against 30 minutes and 200 CPU-minutes.
+- Crossings outside the signoff corners (README, "Sweeps outside CI"): the 1.5 ns en-low pulse of the project's row enable_after_short_reset does not pass lsup at every 125 C crossing but ff_hot_1v26_3v6 and at ss_cold_1v14_3v6, so no enable delay follows it there, while the engine's own en-low at the core lasts 3.0 to 6.8 ns; the bias bench's vdda ramp stopped at three cold crossings at 3.6 V; and the model bench has not been run at the crossings with the current core.
 
 ## Logic and flow
 
@@ -104,8 +104,8 @@ The plots are drawn by doc/plots.py from the runs named in each title and below 
 | Plot | Source |
 |---|---|
 | ![code error](plots/code_error.png) | code error of the eight DC inputs at each corner, adc bench, extracted core |
-| ![residual](plots/residual_30.png) | residual offset after trim of 30 mismatch seeds at tt, `make mismatch-30`, extracted core |
+| ![residual](plots/residual_30.png) | residual offset after trim of 30 mismatch seeds at tt, `make mismatch-30`, extracted core, from an earlier core before the enable-delay change and the trim bench that the model bench replaced; not rerun |
 | ![spectrum](plots/spectrum.png) | spectrum of the model's -1 dBFS sine, tt, first seed |
 | ![delay](plots/delay.png) | comparator delay from go to the decided rail against overdrive, from the model bench's block run, extracted core |
 | ![trim DAC](plots/trimdac.png) | decision point at every trim code, from the model bench's block run, extracted core |
-| ![layout](core_layout.png) | layout of the core, 144.5 um by 648.0 um |
+| ![layout](core_layout.png) | layout of the core, 144.5 um by 654.8 um |

@@ -197,3 +197,19 @@ Then one thing was changed at a time on the same deck, each run to 6.85 us (poin
 | 50 fF more on the output latch's outputs outp and outn | 3457 | 16137, 55959, 627 s |
 
 None moves the count by more than 7%: slower edges take as many steps as fast ones under the error control, and one stage fewer on the go path saves about 4 steps a decision. The steps are spread over some twenty-five switching nets that each decision drives in turn, so fewer time points would need fewer switching stages per decision or fewer decisions per run, not slower edges. These were throwaway runs; nothing in the circuit was changed.
+
+## Comp bench timed an en-low pulse that the engine does not give
+
+The comp bench gave the core a fixed 5 ns en-low pulse between steps from ideal sources, and timed the enable delay after it. The engine releases go through lsdown, the OR of the two rails, three kit delay cells and a pair of flops, so the core's en is low between bits for as long as that path takes, and a bit lasts from one rise of en to the next. The bench now builds that release path from kit cells as the engine's RTL has it (sg13g2_or2_1, three sg13g2_dlygate4sd3_1, sg13g2_dfrbp_1 for taken and released, sg13g2_xnor2_1 and sg13g2_and2_1), and drives the core's en from it through sg13g2_buf_2 and lsup. delay_ns is read at the last crossing of thp and thn before rdy, the one that the output latch reads. The bench prints en_low_ns (4.5, 5.4 and 4.0 ns at tt, ss_cold and ff_hot, and 3.0 to 6.8 ns over the crossings), enable_ns, bit_ns and delay_ns over five bits. Each comparator input is a 6.5 pF top plate with 50 fF of wiring behind 40 ohm, which settles a 400 mV step to half an LSB in 1.6 ns, as the cdac's own MSB step does from its drivers (benches/blocks/cdac_settle.sp gives 1.0 to 1.7 ns over the corners). Three first cuts missed:
+
+- With the kit-cell loop running freely, the transient stopped with 'timestep too small' at late, the delay chain's output. Three more flops (phase, ended, stop) now count the bits and stop the loop after the fifth, and from 600 ns the loop is held cleared and the bench's open-loop steps follow as before.
+- The operating point did not converge with the flops in the loop. A .nodeset of every flop output at its cleared state and a 1 Tohm shunt on every node let it through, and the transient's operating point starts from +400 mV, since at the trip point the output latch has no single solution.
+- The input step taken straight from the flop outputs carried their overshoot through zero, so the 0.8 mV step briefly took the other sign. The step now follows the flop outputs through a tanh threshold.
+
+The 30 fF line load on en that the converter's go line carries is left off in the comp bench, because with it the 1.5 ns en-low pulse of enable_after_short_reset reaches the core at tt only as a partial dip; the engine's own pulse at the core, en_low_ns above, is 3 to 7 ns.
+
+The bench also prints bit_ns, from one rise of en at the core to the next, which the project's row bit_time holds to 80 ns, so that ten bits and the engine's sampling leave tracking time in the 1 us period, and adc_post.py prints conversion_us, from sample falling to ready, which the project's row conversion_time holds to 0.85 us.
+
+## Bisection range of the model bench, again
+
+The one-shot and the push-pull equalizers of doc/notes/core.md add devices to the core, so Magic numbers them differently and every seed's mismatch falls on other devices again. In the landing CI run of that core the delay deck of ff_hot sample 4 took one rail in every cycle of its bisection, and every model row there had no value: the decision point lay beyond the 2.56 mV that a first step of 1.28 mV reaches. The bisection now starts at 5.12 mV and takes twelve cycles, as the note on the merged trim DAC arrays proposed, so it reaches 10.2 mV either way and ends at the same 2.5 uV step; each seed's delay run is 0.6 us longer. In the CI run of the change the bisected shifts about the DC trip point at the found code were -0.37 to +0.20 mV at tt, -0.07 to +0.06 mV at ss_cold and -2.72 to +1.26 mV at ff_hot, where sample 4 gave -2.72 mV and sample 1 -2.47 mV (`.ci/run` on a fresh clone of the change). The agreement then missed at tt sample 1 (0.401 mV) and ff_hot sample 4 (0.453 mV), in each at a code whose decision point lies within 0.025 mV of zero, and met exactly in the other 13 runs; ff_hot sample 2, the seed of the six attempts above, now agrees, since its mismatch falls on other devices.

@@ -109,3 +109,23 @@ The cause was the steering. The lata side of each steering pair and segment had 
 
 Both sides now switch. Each lsup already gives both polarities, so the core takes the complements t0b to t6b as ports, each binary pair takes t on its latb side and the complement on its lata side, and each segment's lata path is the dual of its latb network on the complements (tests/test_trimdac_networks.py checks both networks at every code). In the same operating point the unit drains now sit at 1.25 to 1.38 V in either state. A first cut made the complements with seven inverters inside the trim DAC. Its trim runs met the residual at every corner, but each inverter output jumps between the rails in the trimdac bench's DC sweep of the codes, so the sweep fell back to gmin stepping about 400 times at ss_cold and a run took 14 minutes on the loaded machine against 1 to 2.5 minutes before.
 
+
+## Enable delay followed vdda and the passives, not the preamplifier
+
+The one-shot charged a small cap_cmim and the detector's gates from a 0.6 uA copy of vbp up to the threshold of a starved inverter near vdda/2. Its delay therefore grew with vdda, with the wcs capacitance and with temperature, and had nothing to do with the preamplifier's settling that it waits for. Timed with the engine's own release path at the core (doc/notes/benches.md), the core before this change gave enable delays of 69.9, 65.3 and 75.9 ns at tt, ss_cold and ff_hot, and 79.4 and 88.8 ns with ss devices at 125 C, 1.14 V and the wcs passives at vdda 3.0 and 3.6 V. At 3.6 V one bit took 105.4 ns there and three of the bench's decisions were wrong, so ten bits no longer fit in the 1 us period: the whole converter at that crossing took 1.012 us from sample falling to ready, the next rising edge of clk found the conversion still running, and a code came only every other period (`make crossings-adc` on the core before the change).
+
+The ramp is now held at vdda in reset and pulled down while en is high by a cascoded 2 uA copy of the bias unit. The detector is a PMOS of xm1's size against a 2 uA sink, so it switches once the ramp has fallen by about the source-gate voltage that sets the bias current across xr1. The delay is about the ramp capacitance times xr1, whatever vdda, and it grows with xr1 as the preamplifier's own current falls. The ramp capacitance is NMOS gate oxide (xrm_k), which the capacitor corners do not move. The one-shot has its own 2 uA reference (xos_s, xos_c, xos_n), so the detector's edge disturbs no other stage's bias. On the extracted core the enable delay is now 52.6, 51.5 and 54.6 ns at tt, ss_cold and ff_hot and 43.7 to 64.2 ns over every crossing of benches/crossings/crossings.toml, and a bit takes at most 78.7 ns (`signoff sim benches/crossings/crossings.toml comp` on the extracted core, before and after). The whole converter at ss_hot_1v14_3v6 now takes at most 0.737 us from sample falling to ready, leaves at least 270 ns of tracking, and gives every one of its eight codes without error (the deck of `make crossings-adc` run by hand with ngspice).
+
+Three first cuts of the new one-shot missed:
+
+- A ramp sink that was neither cascoded nor the same size as its reference moved with the ramp's own voltage, so the delay still rose with vdda. The sink is now 1:1 with xos_n and cascoded from vcasn.
+- The ramp was restored by a PMOS gated by rstb, which lags a short en-low pulse, so after the comp bench's 1.5 ns pulse the ramp was still low when en rose and the next enable delay was cut short. The restore PMOS xrm_r is now gated by en itself, and xdl_r, now 2 um wide, clears the detector output at once in reset, so a pulse that reaches the core only in part still resets the latch.
+- Cutting the sink off once the detector had switched, to save its current, gave the circuit two DC states and the operating point did not converge, so it was dropped. The sink draws its 2 uA while en is high.
+
+## The push-pull stage carried the last decision into the next bit
+
+With the engine's own en-low of 4 to 7 ns at the core, the delay at 0.8 mV after 400 mV of the other sign was 21.7, 23.4 and 22.0 ns at tt, ss_cold and ff_hot, and 25.3 and 28.3 ns with ss devices at 125 C, 1.14 V and the wcs passives at vdda 3.0 and 3.6 V, against 25 ns allowed. The push-pull outputs s2a and s2b and the mirror inputs mua and mub recover from a large decision through the 100 kohm loads and the 1 um mirror devices, in about 3.5 ns, so a reset of a few ns left part of the previous decision on them. Two PMOS equalizers now short s2a to s2b (xesa, xesb) and mua to mub (xema, xemb) while en is low. The delay is now 13.3, 15.3 and 20.4 ns at tt, ss_cold and ff_hot and at most 24.1 ns over the crossings.
+
+## Output latch took the wrong rail after a fast rdy edge
+
+With the new one-shot's first NOR, rdy (the NOR of dl1 and rst) rose in 1.6 ns, and at ff_hot the output latch took the wrong rail at +0.8 mV: its slow tail is what gives the input pair time to act before the regenerative pair takes over, and the fast edge cut that time short. The NOR's pull-ups (xrd_p1, xrd_p2) are now 0.5 um by 0.8 um, so rdy rises over about 6 ns, and no decision of the comp bench is wrong at any corner or crossing.

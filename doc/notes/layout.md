@@ -4,7 +4,7 @@ The core (bias, trim DAC and comparator) is drawn by layout/core.py in klayout.d
 
 ## Floorplan
 
-The core is 144.5 um wide and 648.0 um tall (0.094 mm2). Its rows run from the bottom up:
+The core is 144.5 um wide and 654.8 um tall (0.095 mm2). Its rows run from the bottom up:
 
 | Rows | Contents |
 |---|---|
@@ -15,9 +15,9 @@ The core is 144.5 um wide and 648.0 um tall (0.094 mm2). Its rows run from the b
 | 11 | tail source, input pair and bleeds |
 | 12, 13 | latch units |
 | 14 | push-pull units, clamp replica and equalizer |
-| 15 | push-pull cascodes, loads, mirrors and third stage, mirrored |
+| 15 | push-pull cascodes, loads, mirrors, the halves of the push-pull equalizers and the third stage, mirrored |
 | 16, 17 | output latch, one-hot filter and drivers, NMOS then PMOS, mirrored |
-| 18 | enable delay and reset logic |
+| 18 | enable delay (its own reference, the ramp's restore, sink and gate-oxide capacitor, the detector) and reset logic |
 | 19 | clamp reference and its cap |
 
 Each row has a wiring channel below it and one above it. Every transistor's gate leaves downwards and its source and drain upwards, each pin on its own Metal2 strap, and each net has one Metal3 track in a channel. A net that appears in more than one channel gets a Metal4 riser near the middle of its pins. Nets whose spans do not overlap share a track. A substrate tie (ptap1) or well tie (ntap1) runs under every group of devices, so no N+ area lies more than one row height, under 20 um, from a tie. A group taller than 16 um (the trim units) gets a second tie above it, because the top of a 20 um unit would otherwise lie 21.4 um from its tie (LU.a). Every port is labelled on its first Metal3 track, and every inner net carries its schematic name as a text label there too, so the extracted netlist keeps the names that the benches probe.
@@ -40,15 +40,17 @@ In each latch row every group (xda, xdb, xxa, xxb) is centred on the row's axis.
 
 ## Results
 
-`signoff run signoff/core.toml` ends in SIGNOFF PASS on the committed layout. DRC finds zero errors in the kit's KLayout deck, LVS matches, 3.96 pF of wiring is extracted, and the planted fault floating_ties is caught by LVS. `make rules` finds no LU.b or wide-metal spacing violation. The comp bench of that run, on the extracted core, gives:
+`signoff run signoff/core.toml` ends in SIGNOFF PASS on the committed layout. DRC finds zero errors in the kit's KLayout deck, LVS matches, 4.12 pF of wiring is extracted, and the planted fault floating_ties is caught by LVS. `make rules` finds no LU.b or wide-metal spacing violation. The comp bench of that run, on the extracted core with the engine's release path built from kit cells, gives:
 
-| Corner | Delay at 0.8 mV (limit 25 ns) | Enable delay after a short reset (at least 45 ns) | wrong_decisions | both_high_v | resolve_ns |
-|---|---|---|---|---|---|
-| tt | 22.0 ns | 61.2 ns | 0 | 51 uV | 4.0 ns |
-| ss_cold | 23.9 ns | 53.4 ns | 0 | 42 uV | 2.9 ns |
-| ff_hot | 22.8 ns | 64.0 ns | 0 | 62 uV | 6.3 ns |
+| Corner | Delay at 0.8 mV (limit 25 ns) | Enable delay | Bit, en rising to en rising | Enable delay after a short reset (at least 45 ns) | wrong_decisions | both_high_v | resolve_ns |
+|---|---|---|---|---|---|---|---|
+| tt | 13.35 ns | 52.5 ns | 63.7 ns | 55.0 ns | 0 | 71 uV | 4.1 ns |
+| ss_cold | 15.35 ns | 51.5 ns | 63.2 ns | 54.2 ns | 0 | 61 uV | 2.9 ns |
+| ff_hot | 20.42 ns | 54.6 ns | 67.1 ns | 56.5 ns | 0 | 93 uV | 6.0 ns |
 
-The extracted wiring of la and lb is 17.1 fF each, dp and dn carry 3.84 fF each, and each couples 1.0 fF to the latch node of its own side and less than 0.15 fF to the other. thp and thn carry 7.55 and 7.59 fF (the extracted netlist of that run).
+The extracted wiring of la and lb is 17.1 fF each, dp and dn carry 3.84 fF each, and each couples 1.0 fF to the latch node of its own side and less than 0.15 fF to the other. thp and thn carry 7.76 and 7.80 fF, s2a and s2b 14.5 and 14.2 fF, and the ramp of the enable delay 8.0 fF (the extracted netlist of that run).
+
+The enable delay and the push-pull equalizers were redrawn with the circuit change of doc/notes/core.md. The one-shot's own reference, its cascoded ramp sink, the gate-oxide ramp capacitor and the detector PMOS of 2 um by 4 um replaced the ramp capacitor and the starved inverter in row 18, and the four equalizer halves went into row 15, two on either side of its axis, so each twin sees the same wiring. The core grew from 648.0 to 654.8 um in height. The committed layout passes DRC, LVS and the rule scripts, and core_delay moved from 22.0, 23.9 and 22.8 ns to 13.35, 15.35 and 20.42 ns at tt, ss_cold and ff_hot, with the circuit change and the comp bench's rework together (doc/notes/benches.md).
 
 ## Failures met
 
@@ -113,4 +115,4 @@ The second split is kept. It gives 22.0 and 23.9 ns at tt and ss_cold, against 2
 
 ## Open items
 
-The delay at 0.8 mV leaves about 1 ns of margin at ss_cold and depends on the split of the trim steering rows (above). The delay split between the two polarities comes from the first stage and follows the unequal loads of lata and latb.
+The delay at 0.8 mV leaves 4.6 ns of margin at ff_hot in signoff/core.toml, and 0.9 ns at the crossing ff_hot_low (ff devices, wcs passives, 125 C, 1.14 V, 3.0 V; `make crossings-blocks`). The delay split between the two polarities comes from the first stage and follows the unequal loads of lata and latb.
