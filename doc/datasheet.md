@@ -6,7 +6,7 @@ pipsar is a 10-bit, 1 MS/s asynchronous successive-approximation ADC macro for I
 
 | Pin | Direction | Domain | Function |
 |---|---|---|---|
-| vinp, vinn | in | analog | differential input, ±0.8 V full scale about a 0.4 V common mode |
+| vinp, vinn | in | analog | differential input, ±0.8 V full scale about a 0.4 V common mode; each input samples about 6.5 pF (the cdac's bottom plates) during tracking, and the figures below were made with each input driven through 50 ohm |
 | vref | in | analog | 0.8 V reference (the benches drive it through 10 ohm with 100 nF to ground) |
 | clk | in | vdd | conversion start, 1 MHz, one conversion per rising edge |
 | en | in | vdd | enable; low powers the core down and clears the engine |
@@ -30,9 +30,9 @@ When en rises, pd falls and the bias starts. The bias asserts ok once its curren
 
 **Calibration.** cal ties both top plates to vcm and opens the input switches. The engine searches the seven trim bits from code 64, each bit decided by the majority of three comparisons. A higher trim code raises the comparator's trip point by one step (0.33 to 0.54 mV). After the search cal_done rises, and the first conversion starts at the second rising edge of clk.
 
-**Conversion.** The plates track the input from the end of one conversion to the next rising edge of clk. At that edge sample falls, the top plates are released first and the input switches about 1 ns later, and the engine raises go for the MSB trial. The comparator's outputs stay low for its enable delay (45 to 65 ns), which covers the sampling sequence, the DAC's settling and the decision. The rising rail is captured by the engine, go falls, and the next trial follows once the rail has cleared. After the tenth decision the code register is updated.
+**Conversion.** The plates track the input from the end of one conversion to the next rising edge of clk. At that edge sample falls, the top plates are released first and the input switches about 1 ns later, and the engine raises go for the MSB trial. The comparator's outputs stay low for its enable delay (52.6, 51.5 and 54.6 ns at tt, ss_cold and ff_hot after the en-low pulse that the engine gives between bits, comp bench), which covers the sampling sequence, the DAC's settling and the decision. The rising rail is captured by the engine, go falls, and the next trial follows once the rail has cleared. After the tenth decision the code register is updated.
 
-**Timing.** ready rises on the falling edge of the tenth decision, so code is stable when ready rises. ready stays high until the MSB of the next conversion has been captured, at least 45 ns after the next rising edge of clk, and code holds until the tenth decision of that conversion. Read code at the rising edge of ready, or at a rising edge of clk while ready is high.
+**Timing.** ready rises on the falling edge of the tenth decision, so code is stable when ready rises. ready stays high until the MSB of the next conversion has been captured, at least the enable delay after the next rising edge of clk, and code holds until the tenth decision of that conversion. Read code at the rising edge of ready, or at a rising edge of clk while ready is high. A conversion takes at most 0.605, 0.599 and 0.635 us from sample falling to ready at tt, ss_cold and ff_hot, which leaves at least 399, 406 and 369 ns of tracking in the 1 us period (adc bench, extracted core).
 
 ```
 clk      ___/‾‾‾‾‾‾‾‾‾‾\__________________/‾‾‾‾‾‾‾‾‾‾‾\____________
@@ -41,7 +41,7 @@ go       ____/‾‾‾‾\_/‾‾‾\_/‾‾ ... ‾\_/‾‾‾\____________
 cmp_p|n  _________/‾\____/‾\_ ... _____/‾\_________________________   after the enable delay
 code     ===== N-1 ===================X============ N ==============
 ready    ‾‾‾‾‾‾‾‾‾\_____________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____   falls after the next MSB
-         |<- MSB captured, >= 45 ns after clk                    
+         |<- MSB captured, at least the enable delay after clk
 ```
 
 The figures below say where each comes from: the extracted core (the drawn core's extracted netlist, with the cdac, level shifters, kit buffers and the engine around it in ngspice), the model (the real-number model on parameters from block runs of the extracted core), or the flow.
@@ -58,7 +58,7 @@ The rows of the specification and their figures follow. Transistor figures come 
 | Offset before trim at code 64, 5 seeds | reported | -0.88 to 1.58 mV | -0.34 to 1.46 mV | -3.80 to 1.79 mV | extracted core, model bench |
 | Calibration finished and first valid code, from enable | at most 10 us | 6.11 | 6.10 | 6.13 | extracted core, adc bench |
 | Mid-scale code shift under a 20 mVpp, 10 MHz square ripple on vdda | at most 1 LSB | 0 | 0 | 0 | extracted core, ripple bench |
-| Comparator delay at 0.8 mV overdrive | at most 25 ns | 13.3 | 15.3 | 20.4 | extracted core, comp bench (13.35, 15.35, 20.42 in signoff/core.toml) |
+| Comparator delay at 0.8 mV overdrive, from the input step to the third stage's decision (internal); cmp_p or cmp_n follows when the enable delay ends | at most 25 ns | 13.3 | 15.3 | 20.4 | extracted core, comp bench (13.35, 15.35, 20.42 in signoff/core.toml) |
 | Power from both rails at 1 MS/s | at most 400 uW at tt | 382 | 328 | 444 | extracted core, adc bench, with 71 uW for the engine from the flow |
 | Model SNDR, -1 dBFS coherent sine, 5 seeds | at least 56 dB | 60.44 (60.44 to 60.60) | 60.67 (60.67 to 60.78) | 60.08 (60.08 to 60.19) | model |
 | Model SNDR, stretch | at least 59 dB | met | met | met | model |
@@ -106,6 +106,6 @@ The plots are drawn by doc/plots.py from the runs named in each title and below 
 | ![code error](plots/code_error.png) | code error of the eight DC inputs at each corner, adc bench, extracted core |
 | ![residual](plots/residual_30.png) | residual offset after trim of 30 mismatch seeds at tt, `make mismatch-30`, extracted core, from an earlier core before the enable-delay change and the trim bench that the model bench replaced; not rerun |
 | ![spectrum](plots/spectrum.png) | spectrum of the model's -1 dBFS sine, tt, first seed |
-| ![delay](plots/delay.png) | comparator delay from go to the decided rail against overdrive, from the model bench's block run, extracted core |
+| ![delay](plots/delay.png) | shows go to the decided rail (cmp_p or cmp_n) against overdrive, the enable delay included, from the model bench's block run, extracted core |
 | ![trim DAC](plots/trimdac.png) | decision point at every trim code, from the model bench's block run, extracted core |
 | ![layout](core_layout.png) | layout of the core, 144.5 um by 654.8 um |
