@@ -264,9 +264,10 @@ with ``signoff sim signoff/pipsar.toml comp --corner CORNER`` or as part of
        the output latch the wrong way at -0.8 mV.
      - serious
      - Signal nets keep an empty track on either side and lie next to their
-       devices, and the differential rows are mirrored. The ramp current is
-       0.75 uA for the drawn load. The output latch wiring is made
-       symmetric (doc/notes/layout.md).
+       devices, and the differential rows are mirrored. The ramp's own
+       gate-oxide capacitor is sized with its drawn load of about 8 fF
+       (row C1). The output latch wiring is made symmetric
+       (doc/notes/layout.md).
      - ``comp`` in signoff/core.toml (core_delay) and in signoff/pipsar.toml
        on the extracted core at every corner
    * - T1
