@@ -138,14 +138,8 @@ def test_delays_known_answer(tmp_path):
     assert clear == pytest.approx(3.0, abs=0.15)
 
 
-@pytest.mark.parametrize("shifts_mv", [(0.9, -0.05), (-0.05, 0.9)])
+@pytest.mark.parametrize("shifts_mv", [(0.9, -0.05), (-0.05, 0.9), (3.7, -6.2), (-6.2, 3.7)])
 def test_delays_shift_both_signs(tmp_path, shifts_mv):
-    delay_trace(tmp_path / "trace.txt", [70.0] * 8, shifts_mv=shifts_mv)
-    assert bench.read_delays(tmp_path / "trace.txt", VDD)[0] == pytest.approx(list(shifts_mv), abs=0.003)
-
-
-@pytest.mark.parametrize("shifts_mv", [(3.7, -6.2), (-6.2, 3.7)])
-def test_delays_large_shift_both_signs(tmp_path, shifts_mv):
     delay_trace(tmp_path / "trace.txt", [70.0] * 8, shifts_mv=shifts_mv)
     assert bench.read_delays(tmp_path / "trace.txt", VDD)[0] == pytest.approx(list(shifts_mv), abs=0.003)
 

@@ -57,7 +57,7 @@ Every transistor figure below comes from the drawn core's extracted netlist with
 | flow: routing and design-rule violations, worst slack slow and fast with a 5% derate | 0, at least 0 ns | 0, 0.106 ns (fast hold; capture setup 1.11 ns slow, 0.49 ns fast) |  |  |
 | drawn core: DRC errors, LVS, delay at 0.8 mV (signoff/core.toml) | 0, match, at most 25 ns | 0, match, 13.35 | 15.35 | 20.42 |
 
-delay_ns runs from the input step to the last crossing of the third stage's outputs thp and thn before the enable delay ends, so it is internal to the core. The output latch then decides once the enable delay ends, and resolve_ns is the time from rdy to the winning output at half vdda. The comp bench drives the core's en from the engine's release path built from kit cells, so en is low between bits for as long as the engine holds it (en_low_ns, 4.5, 5.4 and 4.0 ns at tt, ss_cold and ff_hot); enable_ns runs from en rising at the core to rdy and bit_ns from one rise of en at the core to the next. The enable delay is about the ramp capacitance times the bias resistor, so it follows the preamplifier's bias rather than vdda (doc/notes/core.md). The rows of the residual, the offset before trim and the two-rail votes read the model bench, whose search is the engine's search on the same circuit, and whose residual is the bisected decision point at the found code. Until the trim bench was dropped they read that bench, which put the residual at the midpoint of two ramp decisions 0.16 mV apart and gave 0.36, 0.36 and 0.52 mV at tt, ss_cold and ff_hot. The adc, ripple and trim_ramp runs start from a 50 ns supply ramp with no operating point and hold their time step to 2 ns, which lets every run finish at every corner, and the model bench's search and bisection hold theirs to 0.5 and 0.25 ns (doc/notes/benches.md). The residual after trim is the decision point, found by the model bench's bisection of real decisions, at the code that the engine's search finds on the transistors, and the offset before trim is the DC trip point at code 64 shifted by the output latch's offset that the same bisection finds at the found code. Every steering pair of the trim DAC switches both sides, from the two outputs of the trim bit's lsup, so a unit's drain keeps its level whichever latch node takes its current (doc/notes/core.md). The bias bench puts the vdda threshold of ok at 2.63, 2.73 and 2.48 V at tt, ss_cold and ff_hot.
+delay_ns runs from the input step to the last crossing of the third stage's outputs thp and thn before the enable delay ends, so it is internal to the core. The output latch then decides once the enable delay ends, and resolve_ns is the time from rdy to the winning output at half vdda. The comp bench drives the core's en from the engine's release path built from kit cells, so en is low between bits for as long as the engine holds it (en_low_ns); enable_ns runs from en rising at the core to rdy and bit_ns from one rise of en at the core to the next. The enable delay is about the ramp capacitance times the bias resistor, so it follows the preamplifier's bias rather than vdda (doc/notes/core.md). The rows of the residual, the offset before trim and the two-rail votes read the model bench, whose search is the engine's search on the same circuit, and whose residual is the bisected decision point at the found code. Until the trim bench was dropped they read that bench, which put the residual at the midpoint of two ramp decisions 0.16 mV apart and gave 0.36, 0.36 and 0.52 mV at tt, ss_cold and ff_hot. The adc, ripple and trim_ramp runs start from a 50 ns supply ramp with no operating point and hold their time step to 2 ns, which lets every run finish at every corner, and the model bench's search and bisection hold theirs to 0.5 and 0.25 ns (doc/notes/benches.md). The residual after trim is the decision point, found by the model bench's bisection of real decisions, at the code that the engine's search finds on the transistors, and the offset before trim is the DC trip point at code 64 shifted by the output latch's offset that the same bisection finds at the found code. Every steering pair of the trim DAC switches both sides, from the two outputs of the trim bit's lsup, so a unit's drain keeps its level whichever latch node takes its current (doc/notes/core.md). The bias bench puts the vdda threshold of ok at 2.63, 2.73 and 2.48 V at tt, ss_cold and ff_hot.
 
 The adc bench adds 71 uW for the engine, which draws nothing in ngspice: the flow's report_power gives 70.5 uW at 1 MS/s at the typical corner (vectorless, with each comparator rail toggling 11 times a microsecond), above the plan's 20 uW, so the allowance was raised to it. The same 71 uW is in the ss_cold and ff_hot power, where the flow was not asked for the engine's power. The figure of merit uses each corner's adc power and the worst seed's ENOB. The flow gives the engine 4621 um2 of standard cells.
 
